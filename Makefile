@@ -1,0 +1,29 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all test signoff check sim clean
+
+all: build/maiwell.save
+
+build/maiwell.save: benches/include/save_top.sp benches/include/maiwell_all.spice $(wildcard spice/*.spice) maiwell/netlist.py
+	mkdir -p build
+	$(PYTHON) -m maiwell.netlist save $< > $@.tmp
+	mv $@.tmp $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+check: test signoff
+
+sim: all
+	$(SIGNOFF) sim signoff/maiwell.toml regulation --corner tt
+	$(PYTHON) -m maiwell.plot build/signoff/maiwell.sim.regulation/spec/regulation build/vneg_tt.png
+
+clean:
+	rm -rf build

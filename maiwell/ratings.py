@@ -1,0 +1,135 @@
+"""Forward bias of every junction and voltage over rating of every device, from a deck and its saved node voltages.
+
+Usage: python3 -m maiwell.ratings DECK RAW [--from SECONDS]
+Prints forward (V, largest forward bias of any junction) and stress (largest voltage as a share of its rating).
+"""
+
+import argparse
+import dataclasses
+import re
+import sys
+
+import numpy as np
+
+from . import netlist, rawfile
+
+THIN = 1.98
+JUNCTION_REVERSE = 10.0
+
+# terminal pairs and their rating, by model
+PAIRS = [
+    (r"__[np]fet_01v8", [("d", "g", THIN), ("d", "s", THIN), ("d", "b", THIN), ("g", "s", THIN), ("g", "b", THIN), ("s", "b", THIN)]),
+    (r"__[np]fet_g5v0d10v5", [("g", "s", 5.5), ("g", "b", 5.5), ("d", "s", 10.5), ("d", "b", 10.5), ("g", "d", 10.5)]),
+    (r"__cap_mim_m3_[12]", [("c0", "c1", 5.0)]),
+    (r"__res_high_po", [("r0", "r1", 5.0)]),
+]
+TERMINALS = [
+    (r"fet_", ["d", "g", "s", "b"]),
+    (r"__cap_mim", ["c0", "c1"]),
+    (r"__res_", ["r0", "r1", "b"]),
+    (r"diode_", ["a", "c"]),
+]
+# the specification bounds the shunt and clamp gate-source voltage tighter than the device rating
+OWN_BOUNDS = [(r"(^|\.)x(shunt|clamp)\.", r"__nfet_g5v0d10v5", ("g", "s", 1.8))]
+
+
+class RatingsError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Figure:
+    value: float
+    where: str
+
+
+def _terminals(device):
+    for pattern, names in TERMINALS:
+        if re.search(pattern, device.model):
+            if len(device.nodes) != len(names):
+                raise RatingsError(f"{device.path}: {device.model} has {len(device.nodes)} nodes, expected {len(names)}")
+            return dict(zip(names, device.nodes))
+    raise RatingsError(f"{device.path}: no rating known for {device.model}")
+
+
+def checks(devices):
+    """(junctions as (where, anode, cathode), pairs as (where, node, node, rating))."""
+    junctions, pairs = [], []
+    for device in devices:
+        node = _terminals(device)
+        for pattern, rated in PAIRS:
+            if re.search(pattern, device.model):
+                for first, second, rating in rated:
+                    for place, model, bound in OWN_BOUNDS:
+                        if re.search(place, device.path) and re.search(model, device.model) and (first, second) == bound[:2]:
+                            rating = min(rating, bound[2])
+                    pairs.append((f"{device.path} {first}-{second}", node[first], node[second], rating))
+        if "__nfet" in device.model:
+            junctions += [(f"{device.path} b-{side}", node["b"], node[side]) for side in ("d", "s")]
+        elif "__pfet" in device.model:
+            junctions += [(f"{device.path} {side}-b", node[side], node["b"]) for side in ("d", "s")]
+        elif "diode_" in device.model:
+            junctions.append((f"{device.path} a-c", node["a"], node["c"]))
+    pairs += [(f"{where} reverse", cathode, anode, JUNCTION_REVERSE) for where, anode, cathode in junctions]
+    return junctions, pairs
+
+
+def _trace(waves, node, start):
+    if node in ("0", "gnd"):
+        return 0.0
+    if node not in waves:
+        raise RatingsError(f"node {node} was not saved")
+    return waves[node][start]
+
+
+def measure(devices, waves, start_time=0.0):
+    """Returns (forward, stress) as Figures."""
+    if not devices:
+        raise RatingsError("the netlist holds no kit device")
+    time = waves.get("time")
+    if time is None or len(time) < 2:
+        raise RatingsError("the waveform has no time scale")
+    start = time >= start_time
+    if not start.any():
+        raise RatingsError(f"the waveform ends before {start_time}")
+    junctions, pairs = checks(devices)
+    forward = Figure(-np.inf, "")
+    for where, anode, cathode in junctions:
+        value = float(np.max(np.asarray(_trace(waves, anode, start) - _trace(waves, cathode, start))))
+        if value > forward.value:
+            forward = Figure(value, where)
+    stress = Figure(-np.inf, "")
+    for where, first, second, rating in pairs:
+        difference = np.asarray(_trace(waves, first, start) - _trace(waves, second, start))
+        if where.endswith("reverse"):
+            value = float(np.max(difference)) / rating
+        else:
+            value = float(np.max(np.abs(difference))) / rating
+        if value > stress.value:
+            stress = Figure(value, where)
+    return forward, stress
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("deck")
+    parser.add_argument("raw")
+    parser.add_argument("--from", dest="start", type=float, default=0.0)
+    parser.add_argument("--name", default="", help="suffix for the printed figures")
+    arguments = parser.parse_args(argv)
+    try:
+        devices = netlist.flatten(arguments.deck)
+        forward, stress = measure(devices, rawfile.read(arguments.raw), arguments.start)
+    except (netlist.NetlistError, rawfile.RawError, RatingsError) as error:
+        print(f"ratings: error: {error}", file=sys.stderr)
+        return 1
+    suffix = arguments.name
+    print(f"forward{suffix} = {forward.value:.6g}")
+    print(f"stress{suffix} = {stress.value:.6g}")
+    print(f"worst forward{suffix} at {forward.where}")
+    print(f"worst stress{suffix} at {stress.where}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
