@@ -1,0 +1,49 @@
+.subckt ota vdd vss inp inn out
+
+* bias from vdd
+XR1 vdd bias_n vss sky130_fd_pr__res_high_po w=0.35 l=1400 $ 1 uA at tt
+XM1 bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low vgs
+XM2 bias_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1:1 with XM1
+XM3 bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit for the tail
+
+* input pair, body at the common source
+XM4 tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA tail, first unit
+XM17 tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
+XM5 left inp tail tail sky130_fd_pr__pfet_01v8 w=40 l=4 nf=8 ad=5.8 as=6.53 pd=46.32 ps=52.1 $ 160 um2 for offset, weak inversion
+XM6 right inn tail tail sky130_fd_pr__pfet_01v8 w=40 l=4 nf=8 ad=5.8 as=6.53 pd=46.32 ps=52.1 $ matches XM5
+
+* loads with tenfold current division
+* the output side runs at a tenth of the pair current, so the stage transconductance is gm1/10 and the Miller capacitor stays on chip
+XM7 left left vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ ten units, strong inversion for matching
+XM8 right right vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ matches XM7
+XM9 mirror left vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 40 um2
+XM10 first right vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 40 um2
+XM11 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.1 uA on 80 um2
+XM12 first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM11
+
+* second stage
+XM13 out first vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ XM8 density at 1 uA, small gate for the pole at first
+XM14 pull bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA pull-up
+
+* output clamp
+* out hangs one driver threshold below pull, held there by the keeper when the first stage lets go
+XM15 pull out out vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 times below the driver current density, idle in regulation
+XM16 out bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper, about 0.05 uA
+
+* miller charge clamp
+* a replica of the shunt driver watches out, and once the driver current falls below about 60 nA it feeds the Miller capacitor, so its charge stays near the regulation value during start-up
+* the feed goes to the node between Rz and Cc, where the local loop sees a plain integrator, and the sense node is resistive so the loop has one pole
+XM19 sense out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times the driver W/L, short to keep out light
+XR3 sense vss vss sky130_fd_pr__res_high_po w=0.35 l=3900 $ 3.6 Mohm, threshold about 0.25 uA in XM19
+XM20 zero sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak feed, low gm
+
+* miller compensation
+XR2 first zero vss sky130_fd_pr__res_high_po w=0.35 l=2100 $ about 2 Mohm, zero near 11 kHz
+XC1 zero out sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF, bottom plate on out
+
+* wire
+C1 out vss 580f
+C2 first vss 5f
+C3 tail vss 5f
+C4 sense vss 5f
+.ends ota
