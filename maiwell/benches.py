@@ -41,9 +41,12 @@ class Setting:
 
 
 def pump_estimate(process, vdd):
-    """Open-circuit magnitude and output resistance expected of the pump, to choose loads and a start."""
-    resistance = {"tt": 11e3, "ss": 15e3, "ff": 8e3}.get(process, 11e3)
-    return 6 * vdd * 0.93 - 0.3, resistance
+    """Open-circuit magnitude and output resistance expected of the pump, to choose loads and a start.
+
+    Taken from the pump's block deck at each corner; a fit only needs them to land its loads in range.
+    """
+    resistance = {"tt": 4.7e3, "ss": 8e3, "ff": 6.2e3}.get(process, 4.7e3)
+    return 6 * vdd * 0.77, resistance
 
 
 def sources(vdd, load=0.0, cload="2n", enable="{vdd}", test_open="0", test_tap="0", vref="1.0"):
@@ -104,8 +107,8 @@ def control(*lines):
 def pump_fit(setting, tag="fit"):
     """Pump and clock driver alone on 20 pF, two loads of 1.5 us each: (open-circuit magnitude V, output resistance ohm)."""
     voc, resistance = pump_estimate(setting.process, setting.vdd)
-    first = (voc - 5.6) / resistance
-    second = (voc - 2.5) / resistance
+    first = (voc - 6.3) / resistance
+    second = 0.92 * first
     start = -voc + first * resistance
     body = sources(setting.vdd, cload="20p") + f"""
 .param load1={first:.4g} load2={second:.4g}
@@ -113,7 +116,8 @@ iload_fit 0 vneg pwl(0 {{load1}} {FIT_WINDOW:g} {{load1}} {FIT_WINDOW + 10e-9:g}
 xclkdrv vdd vss ck1 ck2 en pa pb qa qb clkdrv
 xpump vdd vss en pa pb qa qb vneg pump
 .ic v(vneg)={start:.4g}
-""" + control(f"tran 0.1n {2 * FIT_WINDOW:g}", f"write {tag}.raw v(vneg)")
+"""
+    body += initial_conditions(pump_start(write_deck(setting, tag, body), start, "xpump.")) + control(f"tran 0.1n {2 * FIT_WINDOW:g}", f"write {tag}.raw v(vneg)")
     simulate(setting, tag, body)
     waves = read(setting, tag)
     levels = [measure.average(waves["time"], waves["vneg"], stop - 0.3e-6, stop) for stop in (FIT_WINDOW, 2 * FIT_WINDOW)]
@@ -151,7 +155,38 @@ def operating_point(setting, voc, resistance, load, tag, **options):
     body += control("op", f"write {tag}.raw")
     simulate(setting, tag, body, parents=True)
     point = read(setting, tag)
-    return {name: float(np.real(value[0])) for name, value in point.items() if "#" not in name and not name.startswith("xdut.xpump.")}
+    return {name: float(np.real(value[0])) for name, value in point.items()
+            if not name.startswith("i(") and "#" not in name and not name.startswith("xdut.xpump.")}
+
+
+def pump_start(deck, vneg, prefix="xdut.xpump."):
+    """Initial voltages of the pump's floating nodes, stage k spanning (k-1)/6 to k/6 of vneg.
+
+    The pumping nodes, boosted gates, wells and middle plates have no DC path, so the operating point
+    needs them held. Wells start half a volt under the channel node they follow.
+    """
+    step = vneg / 6
+    nodes = {node for device in netlist.flatten(deck) for node in device.nodes if node.startswith(prefix)}
+    start = {}
+    for node in nodes:
+        name = node.removeprefix(prefix)
+        if match := re.fullmatch(r"l(\d)", name):
+            start[node] = int(match[1]) * step
+        elif match := re.fullmatch(r"([ab]|g[ab])(\d)", name):
+            high = (int(match[2]) - 1) * step
+            start[node] = high - 0.5 * (match[1][0] == "g")
+        elif match := re.fullmatch(r"x(stage|reset)(\d)\.(\w+)", name):
+            high, low = (int(match[2]) - 1) * step, int(match[2]) * step
+            local = match[3]
+            if local.startswith("wl") or local == "well":
+                start[node] = low - 0.5
+            elif local.startswith("wh"):
+                start[node] = high - 0.5
+            elif local in ("rail", "middle"):
+                start[node] = low
+            else:
+                start[node] = high / 2
+    return start
 
 
 def initial_conditions(point):
@@ -160,7 +195,7 @@ def initial_conditions(point):
 
 
 def supply_current(waves):
-    for name in ("vvdd#branch", "i(vvdd)", "vvdd"):
+    for name in ("i(vvdd)", "i(vvdd#branch)"):
         if name in waves:
             return waves[name]
     raise BenchError("the supply current was not saved")
@@ -172,7 +207,9 @@ def saved(setting, name, body):
 
 
 def transient(setting, point, load, tag, **options):
-    body = sources(setting.vdd, load, **options) + top() + initial_conditions(point)
+    body = sources(setting.vdd, load, **options) + top()
+    point = pump_start(write_deck(setting, tag, body), point["vneg"]) | point
+    body += initial_conditions(point)
     body += saved(setting, tag, body) + control(f"tran 0.1n {RUN:g}", f"write {tag}.raw")
     deck = simulate(setting, tag, body)
     return deck, read(setting, tag)
@@ -242,7 +279,7 @@ def stability():
                         "op", "ac dec 40 10 1g", f"write {tag}_i.raw")
         simulate(setting, tag, body, parents=False)
         first, second = read(setting, f"{tag}_v"), read(setting, f"{tag}_i")
-        current = next((value for name, value in second.items() if "vprobe" in name and "#branch" in name), None)
+        current = next((value for name, value in second.items() if name in ("i(v.xdut.xcore.vprobe)", "i(v.xdut.xcore.vprobe#branch)")), None)
         if current is None:
             raise BenchError("the probe's current was not saved")
         gain = measure.loop_gain((first["xdut.xcore.ctl"], first["xdut.xcore.ctl_return"]), current)
@@ -255,12 +292,14 @@ def stability():
 def pump():
     setting = Setting()
     voc, resistance = pump_estimate(setting.process, setting.vdd)
-    loads = [(voc - 5.6) / resistance, (voc - 2.5) / resistance]
+    loads = [(voc - 6.0) / resistance, 0.92 * (voc - 6.0) / resistance]
     opened, window = 0.2e-6, 3e-6
     stop = opened + 2 * window
     body = sources(setting.vdd, cload="20p", test_tap="{vdd}", test_open=f"pwl(0 0 {opened:g} 0 {opened + 10e-9:g} {{vdd}})")
     body += f"iload_test 0 vneg pwl(0 {loads[0]:.4g} {opened + window:g} {loads[0]:.4g} {opened + window + 10e-9:g} {loads[1]:.4g})\n"
-    body += top() + ".ic v(vneg)=-6.0\n"
+    body += top()
+    point = operating_point(setting, voc, resistance, loads[0], "pump_dc", test_tap="{vdd}")
+    body += initial_conditions(pump_start(write_deck(setting, "pump", body), point["vneg"]) | point)
     body += saved(setting, "pump", body) + control(f"tran 0.1n {stop:g}", "write pump.raw")
     deck = simulate(setting, "pump", body)
     waves = read(setting, "pump")
@@ -283,8 +322,15 @@ BENCHES = {"regulation": regulation, "stability": stability, "pump": pump}
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 3 and argv[0] == "start":
+        try:
+            print(initial_conditions(pump_start(argv[1], float(argv[2]))), end="")
+        except (netlist.NetlistError, ValueError) as error:
+            print(f"start: error: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m maiwell.benches {'|'.join(BENCHES)}", file=sys.stderr)
+        print(f"usage: python3 -m maiwell.benches {'|'.join(BENCHES)}, or start DECK VNEG", file=sys.stderr)
         return 2
     try:
         BENCHES[argv[0]]()

@@ -47,7 +47,7 @@ def read(path):
                     offset = end + 1
                     if len(words) < 3:
                         raise RawError(f"{path}: garbled variable line")
-                    names.append(_name(words[1]))
+                    names.append(f"i({_name(words[1])})" if words[2].lower() == "current" else _name(words[1]))
             elif key in ("binary", "values"):
                 break
             elif not key and not value:
