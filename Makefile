@@ -4,11 +4,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all test signoff check sim clean
 
-all: build/maiwell.save
+all: build/maiwell.save build/pump_start.ic
 
 build/maiwell.save: benches/include/save_top.sp benches/include/maiwell_all.spice $(wildcard spice/*.spice) maiwell/netlist.py
 	mkdir -p build
 	$(PYTHON) -m maiwell.netlist save $< > $@.tmp
+	mv $@.tmp $@
+
+build/pump_start.ic: benches/include/save_top.sp benches/include/maiwell_all.spice $(wildcard spice/*.spice) maiwell/benches.py
+	mkdir -p build
+	$(PYTHON) -m maiwell.benches start $< -6.0 > $@.tmp
 	mv $@.tmp $@
 
 test: all

@@ -11,6 +11,7 @@ vtest_tap test_tap_source 0 0
 vref vref_source 0 1.0
 iload 0 vneg pwl(0 0 3.5u 0 3.51u 100u 4.5u 100u 4.51u -100u)
 .ic v(vneg)=-6.0
+.include ../build/pump_start.ic
 
 .meas tran vout_dis avg v(vneg) from=4.2u to=4.5u
 .meas tran vout_dis avg v(vneg) from=5.2u to=5.5u
