@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all test signoff check sim clean
 
-all: build/maiwell.save build/pump_start.ic
+all: build/maiwell.save build/pump_start.ic build/pump_ground.ic
 
 build/maiwell.save: benches/include/save_top.sp benches/include/maiwell_all.spice $(wildcard spice/*.spice) maiwell/netlist.py
 	mkdir -p build
@@ -14,6 +14,11 @@ build/maiwell.save: benches/include/save_top.sp benches/include/maiwell_all.spic
 build/pump_start.ic: benches/include/save_top.sp benches/include/maiwell_all.spice $(wildcard spice/*.spice) maiwell/benches.py
 	mkdir -p build
 	$(PYTHON) -m maiwell.benches start $< -6.0 > $@.tmp
+	mv $@.tmp $@
+
+build/pump_ground.ic: benches/include/save_top.sp benches/include/maiwell_all.spice $(wildcard spice/*.spice) maiwell/benches.py
+	mkdir -p build
+	$(PYTHON) -m maiwell.benches start $< 0 > $@.tmp
 	mv $@.tmp $@
 
 test: all
@@ -27,8 +32,8 @@ signoff: all
 check: test signoff
 
 sim: all
-	$(SIGNOFF) sim signoff/maiwell.toml regulation --corner tt
-	$(PYTHON) -m maiwell.plot build/signoff/maiwell.sim.regulation/spec/regulation build/vneg_tt.png
+	$(SIGNOFF) sim signoff/maiwell.toml regulation --corner tt --samples 0
+	$(PYTHON) -m maiwell.plot build/signoff/maiwell.sim.regulation/spec/regulation/tt build/vneg_tt.png
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@ maiwell enable: every node at ground, en rises, vref arrives 0.5 us later; then 
 .include include/maiwell_all.spice
 .include include/fixture.spice
 .include ../build/maiwell.save
+.include ../build/pump_ground.ic
 .param vdd=1.8 csensor=2n vref_delay=0.5u
 
 ven en_source 0 pwl(0 0 20n 0 21n {vdd})
@@ -21,6 +22,7 @@ write enable.raw
 alterparam vref_delay=3u
 reset
 tran 0.1n 3.5u
+meas tran vneg_vref_absent min v(vneg) from=2.5u to=3u
 write enable_late.raw
 .endc
 .end

@@ -159,11 +159,11 @@ def operating_point(setting, voc, resistance, load, tag, **options):
             if not name.startswith("i(") and "#" not in name and not name.startswith("xdut.xpump.")}
 
 
-def pump_start(deck, vneg, prefix="xdut.xpump."):
+def pump_start(deck, vneg, prefix="xdut.xpump.", offset=0.5):
     """Initial voltages of the pump's floating nodes, stage k spanning (k-1)/6 to k/6 of vneg.
 
     The pumping nodes, boosted gates, wells and middle plates have no DC path, so the operating point
-    needs them held. Wells start half a volt under the channel node they follow.
+    needs them held. Wells and boosted gates start offset volts under the node they follow.
     """
     step = vneg / 6
     nodes = {node for device in netlist.flatten(deck) for node in device.nodes if node.startswith(prefix)}
@@ -174,14 +174,14 @@ def pump_start(deck, vneg, prefix="xdut.xpump."):
             start[node] = int(match[1]) * step
         elif match := re.fullmatch(r"([ab]|g[ab])(\d)", name):
             high = (int(match[2]) - 1) * step
-            start[node] = high - 0.5 * (match[1][0] == "g")
+            start[node] = high - offset * (match[1][0] == "g")
         elif match := re.fullmatch(r"x(stage|reset)(\d)\.(\w+)", name):
             high, low = (int(match[2]) - 1) * step, int(match[2]) * step
             local = match[3]
             if local.startswith("wl") or local == "well":
-                start[node] = low - 0.5
+                start[node] = low - offset
             elif local.startswith("wh"):
-                start[node] = high - 0.5
+                start[node] = high - offset
             elif local in ("rail", "middle"):
                 start[node] = low
             else:
@@ -324,7 +324,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) == 3 and argv[0] == "start":
         try:
-            print(initial_conditions(pump_start(argv[1], float(argv[2]))), end="")
+            vneg = float(argv[2])
+            print(initial_conditions(pump_start(argv[1], vneg, offset=0.5 if vneg else 0.0)), end="")
         except (netlist.NetlistError, ValueError) as error:
             print(f"start: error: {error}", file=sys.stderr)
             return 1
