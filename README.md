@@ -31,7 +31,62 @@ read the divider tap, so that every pump can be screened.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit d240f5f (the
+design of this revision; later commits changed documents and the pending list only). All are
+schematic simulations with the whole circuit on transistors: no block is drawn or extracted yet, and
+the model does not exist yet. Rows marked pending stand in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| vout_typical, vout (V) | -6.15 to -5.85 | -6.013, -6.014 | not measured | -6.018, -6.020 | met at tt; pending |
+| vout_mismatch, 5 samples (V) | -6.15 to -5.85 | -6.043 to -6.000 | | | met |
+| load_regulation (mV) | 40 | 1.5 | not measured | 2.0 | pending |
+| residual_slope (mV/us) | stretch | -7.0, -9.2 | not measured | -0.8, -4.0 | printed |
+| supply_current (mA) | 4 | 3.43 | | | met |
+| phase_margin (deg), 0 uA / 100 uA / tester | 45 | 70.9 / 74.6 / 57.4 | not measured | 62.0 / 64.5 / 43.5 | pending |
+| disabled (mV), 100 uA in / out | +-20 | -5.7 / -1.0 | not measured | -3.1 / -7.9 | pending |
+| pump_rout (kohm) | 25 | | 57.6 | | pending |
+| floor_regulation (V) | -6.5 | -6.016 | not measured | -6.021 | pending |
+| floor_pump (V) | -6.5 | -4.89 | -7.83 | -7.53 | pending |
+| forward, regulation (V) | 0.1 | 0.81 | not measured | 0.81 | pending |
+| forward, pump (V) | 0.1 | 0.83 | 0.70 | 0.81 | pending |
+| stress, regulation (share of rating) | 1.0 | 1.92 | not measured | 1.88 | pending |
+| stress, pump | 1.0 | 1.90 | 1.93 | 1.88 | pending |
+| forward and stress, enabling | 0.1, 1.0 | not measured | not measured | see note | pending |
+| tester_rout, startup, model_agreement, floor_startup | | | | | pending: no tester or model yet |
+
+The pump bench also printed its Thevenin voltage and output resistance from two loads with the loop
+opened: 14.9 V and 23.9 kohm at tt, 17.6 V and 57.6 kohm at ss_cold, 13.1 V and 12.1 kohm at ff_hot. The
+first-cut pump's characteristic is not a straight line, so these two-point figures depend on the loads.
+The enable deck stalls its time step in the first 12 ns at tt and ss_cold (doc/notes), so no enabling
+figure is signed. The figures "not measured" at ss_cold are runs that the sign-off stopped at their
+time limits while the first-cut pump ran away.
+
+![vneg at tt](doc/plots/vneg_tt.png)
+
+The plot shows vneg over the two regulation transients at tt, drawn by `python3 -m maiwell.plot` from the
+regulation bench's tt run above (schematic). `make sim` draws the same plot from a fresh run.
+
+## Simulation cost
+
+The architecture budgets 50 CPU seconds per simulated microsecond for a whole-circuit transient and
+30 minutes of CI on 8 cores. Both are missed. The table gives wall time per simulated microsecond of
+each ngspice run at tt in the run above, where 8 runs shared 8 cores with up to three other simulations,
+so it overstates CPU time by up to about a third. A lightly loaded regulation run at tt on the same
+design (6 runs on 8 cores) took about 100 s per simulated microsecond.
+
+| Bench | Run at tt | Simulated (us) | Wall (s) | s per us |
+|---|---|---|---|---|
+| regulation | pump fit | 3.0 | 840 | 280 |
+| regulation | 0 uA transient | 2.0 | 417 | 209 |
+| regulation | 100 uA transient | 2.0 | 442 | 221 |
+| stability | pump fit | 3.0 | 453 | 151 |
+| disabled | whole deck | 5.5 | 558 | 101 |
+| pump | whole deck | 6.2 | 1036 | 167 |
+
+The whole of `.ci/run` took CI_WALL on this machine (8 cores). The ss_cold runs end at the
+sign-off's time limits (20 and 30 minutes) because the first-cut pump runs away there, and those limits
+set most of the wall time.
 
 ## Use
 
