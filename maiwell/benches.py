@@ -17,7 +17,6 @@ from . import measure, netlist, rawfile, ratings
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["spice/pump.spice", "spice/core.spice", "spice/maiwell.spice"]
-PERIOD = 5e-9
 FIT_WINDOW = 1.5e-6
 RUN = 2e-6
 READ = 0.5e-6
@@ -43,7 +42,8 @@ class Setting:
 def pump_estimate(process, vdd):
     """Open-circuit magnitude and output resistance expected of the pump, to choose loads and a start.
 
-    Taken from the pump's block deck at each corner; a fit only needs them to land its loads in range.
+    The tt figures come from the pump's block deck; ss and ff are scaled from them. A fit only needs
+    them to land its loads in range.
     """
     resistance = {"tt": 4.7e3, "ss": 8e3, "ff": 6.2e3}.get(process, 4.7e3)
     return 6 * vdd * 0.77, resistance

@@ -32,7 +32,8 @@ read the divider tap, so that every pump can be screened.
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` on a clean clone of commit d240f5f (the
-design of this revision; later commits changed documents and the pending list only). All are
+design of this revision; later commits changed documents, the pending list and the sign-off's time
+limits only). All are
 schematic simulations with the whole circuit on transistors: no block is drawn or extracted yet, and
 the model does not exist yet. Rows marked pending stand in `signoff/pending` with their reasons.
 
@@ -52,14 +53,14 @@ the model does not exist yet. Rows marked pending stand in `signoff/pending` wit
 | forward, pump (V) | 0.1 | 0.83 | 0.70 | 0.81 | pending |
 | stress, regulation (share of rating) | 1.0 | 1.92 | not measured | 1.88 | pending |
 | stress, pump | 1.0 | 1.90 | 1.93 | 1.88 | pending |
-| forward and stress, enabling | 0.1, 1.0 | not measured | not measured | see note | pending |
+| forward and stress, enabling | 0.1, 1.0 | not measured | not measured | not measured | pending |
 | tester_rout, startup, model_agreement, floor_startup | | | | | pending: no tester or model yet |
 
 The pump bench also printed its Thevenin voltage and output resistance from two loads with the loop
 opened: 14.9 V and 23.9 kohm at tt, 17.6 V and 57.6 kohm at ss_cold, 13.1 V and 12.1 kohm at ff_hot. The
 first-cut pump's characteristic is not a straight line, so these two-point figures depend on the loads.
-The enable deck stalls its time step in the first 12 ns at tt and ss_cold (doc/notes), so no enabling
-figure is signed. The figures "not measured" at ss_cold are runs that the sign-off stopped at their
+The enable deck stalls its time step in the first 12 ns at tt and ss_cold (doc/notes), and its ff_hot run
+was ended by hand, so no enabling figure is signed. The figures "not measured" at ss_cold are runs that the sign-off stopped at their
 time limits while the first-cut pump ran away.
 
 ![vneg at tt](doc/plots/vneg_tt.png)
@@ -84,8 +85,9 @@ design (6 runs on 8 cores) took about 100 s per simulated microsecond.
 | disabled | whole deck | 5.5 | 558 | 101 |
 | pump | whole deck | 6.2 | 1036 | 167 |
 
-The whole of `.ci/run` took CI_WALL on this machine (8 cores). The ss_cold runs end at the
-sign-off's time limits (20 and 30 minutes) because the first-cut pump runs away there, and those limits
+The whole of `.ci/run` on commit d240f5f took 68 minutes on this machine (8 cores, shared with up to
+three other simulations), and its enable run at ff_hot was ended by hand after 22 minutes. The ss_cold
+runs end at the sign-off's time limits because the first-cut pump runs away there, and those limits
 set most of the wall time.
 
 ## Use
