@@ -1,7 +1,7 @@
 # Maiwell
 
 Maiwell is a regulated negative bias generator for the p-well of a depleted monolithic pixel sensor on
-SKY130. A six-stage charge pump of cross-coupled charge-transfer switches produces about -10 V open circuit
+SKY130. A six-stage charge pump of cross-coupled charge-transfer switches is sized for about -10 V open circuit
 from the 1.8 V core supply, and a shunt regulator burns the excess so that the sensor p-well sits at
 -6.0 V, untrimmed, for sensor loads of 0 to 100 uA on 2 nF. Test pins let a wafer tester open the loop and
 read the divider tap, so that every pump can be screened.
