@@ -86,7 +86,9 @@ design (6 runs on 8 cores) took about 100 s per simulated microsecond.
 | pump | whole deck | 6.2 | 1036 | 167 |
 
 The whole of `.ci/run` on commit d240f5f took 68 minutes on this machine (8 cores, shared with up to
-three other simulations), and its enable run at ff_hot was ended by hand after 22 minutes. The ss_cold
+three other simulations), and its enable run at ff_hot was ended by hand after 22 minutes. On commit
+ded2bbc, with the same design and shorter time limits for the stability, disabled and enable benches, it
+took 43 minutes with nothing else running, gave the same figures and ended SIGNOFF OPEN. The ss_cold
 runs end at the sign-off's time limits because the first-cut pump runs away there, and those limits
 set most of the wall time.
 
