@@ -11,14 +11,11 @@ build/maiwell.save: benches/include/save_top.sp benches/include/maiwell_all.spic
 	$(PYTHON) -m maiwell.netlist save $< > $@.tmp
 	mv $@.tmp $@
 
-build/pump_start.ic: benches/include/save_top.sp benches/include/maiwell_all.spice $(wildcard spice/*.spice) maiwell/benches.py
+build/pump_start.ic: VNEG = -6.0
+build/pump_ground.ic: VNEG = 0
+build/pump_%.ic: benches/include/save_top.sp benches/include/maiwell_all.spice $(wildcard spice/*.spice) maiwell/sim.py
 	mkdir -p build
-	$(PYTHON) -m maiwell.benches start $< -6.0 > $@.tmp
-	mv $@.tmp $@
-
-build/pump_ground.ic: benches/include/save_top.sp benches/include/maiwell_all.spice $(wildcard spice/*.spice) maiwell/benches.py
-	mkdir -p build
-	$(PYTHON) -m maiwell.benches start $< 0 > $@.tmp
+	$(PYTHON) -m maiwell.sim start $< $(VNEG) > $@.tmp
 	mv $@.tmp $@
 
 test: all

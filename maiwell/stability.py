@@ -1,0 +1,51 @@
+"""Stability bench: loop gain of the whole circuit with the pump as its fitted equivalent, 2 nF.
+
+The cases are 0 uA, 100 uA, and 0 uA with the tester's 5 pF on tap_pad through the tap switch. The probe
+injects voltage and current between the ota output and the shunt. Run as `python3 -m maiwell.stability`.
+"""
+
+import re
+import sys
+
+import numpy as np
+
+from . import measure, sim
+
+
+def probed(text):
+    """The core with a double-injection probe between the ota output and the shunt."""
+    text, count = re.subn(r"(?im)^(xshunt\s+\S+\s+\S+\s+)ctl(\s)", r"\1ctl_return\2", text)
+    if count != 1:
+        raise sim.BenchError("spice/core.spice has no xshunt line driven by ctl")
+    probe = "vprobe ctl_return ctl dc 0 ac {probe_voltage}\niprobe 0 ctl_return dc 0 ac {probe_current}\n"
+    return re.sub(r"(?im)^\.ends", probe + ".ends", text.replace(".subckt core ", ".subckt core_probed "), count=1)
+
+
+def stability(setting):
+    voc, resistance, _ = sim.pump_fit(setting)
+    print(f"vth_fit = {voc:.5g}")
+    print(f"rout_fit = {resistance / 1e3:.5g}")
+    core = probed((sim.ROOT / "spice/core.spice").read_text())
+    maiwell = sim.with_equivalent((sim.ROOT / "spice/maiwell.spice").read_text())
+    maiwell = re.sub(r"(?im)^(xcore\s.*\s)core\s*$", r"\1core_probed", maiwell).replace(".subckt maiwell ", ".subckt maiwell_probed ")
+    for load, test_tap in ((0.0, "0"), (100e-6, "0"), (0.0, "{vdd}")):
+        tag = f"loop{load * 1e6:.0f}u" + "_tap" * (test_tap != "0")
+        body = sim.equivalent(voc, resistance) + core + maiwell + sim.sources(load, test_tap=test_tap, cell="maiwell_probed")
+        body += ".param probe_voltage=1 probe_current=0\n"
+        body += sim.control("op", "ac dec 40 10 1g", f"write {tag}_v.raw",
+                            "alterparam probe_voltage=0", "alterparam probe_current=1", "reset",
+                            "op", "ac dec 40 10 1g", f"write {tag}_i.raw")
+        sim.simulate(setting, tag, body, parents=False)
+        first, second = sim.read(setting, f"{tag}_v"), sim.read(setting, f"{tag}_i")
+        current = next((value for name, value in second.items() if name in ("i(v.xdut.xcore.vprobe)", "i(v.xdut.xcore.vprobe#branch)")), None)
+        if current is None:
+            raise sim.BenchError("the probe's current was not saved")
+        gain = measure.loop_gain((first["xdut.xcore.ctl"], first["xdut.xcore.ctl_return"]), current)
+        margin, crossing = measure.phase_margin(np.real(first["frequency"]), gain)
+        print(f"pm = {margin:.4g}")
+        print(f"ugf = {crossing:.5g}")
+        print(f"dc_loop_gain_db = {20 * np.log10(abs(gain[0])):.4g}")
+
+
+if __name__ == "__main__":
+    sys.exit(sim.run("stability", stability))
