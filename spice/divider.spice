@@ -23,6 +23,14 @@ XR13 lower9 lower10 vss sky130_fd_pr__res_high_po w=1.41 l=216 $ unit
 XR14 lower10 lower11 vss sky130_fd_pr__res_high_po w=1.41 l=216 $ unit
 XR15 lower11 vneg vss sky130_fd_pr__res_high_po w=1.41 l=216 $ unit
 
+* feed-forward across the lower leg
+* a tester's 5 pF on tap_pad would put a pole near 370 kHz on the 86 kohm tap, so these capacitors hold the divider ratio up past the crossover
+* the pair meets at the middle of the lower leg, where the divider fixes the shared plate and each capacitor sees 3 V
+XC1 tap lower6 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF, zero near 460 kHz
+XC2 lower6 vneg sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ matches XC1
+
 * wire
 C1 tap vss 20f
+C2 lower6 vss 92f
+C3 vneg vss 92f
 .ends divider

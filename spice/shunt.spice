@@ -1,4 +1,4 @@
-.subckt shunt vdd vss ctl test_open vneg
+.subckt shunt vdd vss ctl test_open en vneg
 
 * limit bias
 XR1 vdd bias_n vss sky130_fd_pr__res_high_po w=0.69 l=550 $ 5 uA at tt
@@ -17,6 +17,16 @@ XR2 gate replica vss sky130_fd_pr__res_high_po w=0.69 l=240 $ limit times Rg abo
 * the limit current follows (vdd - vgs)/Rb, which falls 40% from ff_hot to ss_cold, so the diode adds a shunt-type threshold to the gate drive and keeps the limit near 1.4 V at every corner
 XM8 replica replica vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ near threshold at the 5 uA limit
 
+* gate hold while disabled
+* when en falls the clamp lifts vneg and the driver lets go, so the gate must be carried up by a switch to vneg, or the replica drain junction goes forward
+XM9 hold_source bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the limit, small to keep its kick on bias_p down
+* XM9's drain jumps to vdd as en rises and kicks bias_p, which XM4's gate-drain capacitance passes to the limiter node, 2 mV above vdd at ff_hot without this hold
+XM13 vdd bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 1.8 pF hold on bias_p
+XM10 hold en hold_source vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um, at 0.5 um it leaks tens of uA with vdd plus 6 V across
+XM12 hold hold vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the hold drive one threshold up
+XR4 hold vneg vss sky130_fd_pr__res_high_po w=0.35 l=3300 $ 3 Mohm bleed, takes hold back to vneg
+XM11 gate hold vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 times XM12, ties the gate to vneg
+
 * shunt in its own p-well at vneg
 * the source resistor flattens the shunt transconductance at high current
 XM7 vss gate low vneg sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ 1.6 mA at 0.45 V drain-source, ff_hot
@@ -27,4 +37,5 @@ XD1 vneg vss sky130_fd_pr__model__parasitic__diode_pw2dn area=1 perim=4 $ token 
 C1 gate vss 10f
 C2 source vss 5f
 C3 bias_p vss 5f
+C4 hold vss 5f
 .ends shunt

@@ -1,12 +1,10 @@
 clamp on resistance, disabled output with 100 uA forced, and gate drive in each state
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/corners/tt.spice
 .include ../../spice/clamp.spice
-.param vsupply=1.8
-.temp 27
 
-vdd vdd 0 {vsupply}
+vdd vdd 0 {vdd}
 ven_low en_low 0 0
-ven_high en_high 0 {vsupply}
+ven_high en_high 0 {vdd}
 
 * disabled, 100 uA forced into vneg and out of it
 xsource vdd 0 en_low out_source clamp
@@ -20,12 +18,12 @@ vneg_off vneg_off 0 -6
 
 * release of 2 nF from -6 V, the bench switch standing in for the stopped pump
 xrelease vdd 0 en_step vneg_release clamp
-ven_step en_step_in 0 pwl 0 {vsupply} 100n {vsupply} 101n 0
+ven_step en_step_in 0 pwl 0 {vdd} 100n {vdd} 101n 0
 ren en_step_in en_step 200
 cload vneg_release 0 2n
 vpump pump 0 -6
 spump pump vneg_release en_step 0 pump_switch
-.model pump_switch sw vt={vsupply/2} vh=0.1 ron=100 roff=1e12
+.model pump_switch sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
 
 .control
 set num_threads=1

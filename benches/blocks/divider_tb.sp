@@ -1,8 +1,6 @@
 divider tap, current and unit voltage against vneg
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/corners/tt.spice
 .include ../../spice/divider.spice
-.param vsupply=1.8
-.temp 27
 
 vref_source vref_in 0 1.0
 rref vref_in vref 100

@@ -1,27 +1,25 @@
 ota offset, gain, supply current and windup clamp, loaded by the shunt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/corners/tt.spice
 .include ../../spice/ota.spice
 .include ../../spice/shunt.spice
-.param vsupply=1.8
-.param target={vsupply-1.1}
-.temp 27
+.param target={vdd-1.1}
 
 * supplies
-vdd vdd 0 {vsupply}
-vdd_ota vdd_ota 0 {vsupply}
+vdd vdd 0 {vdd}
+vdd_ota vdd_ota 0 {vdd}
 vneg vneg 0 -6
 vopen open 0 0
 
 * servo holds out at the target, so inp reads the input offset
 xota vdd_ota 0 inp 0 out ota
-xshunt vdd 0 out open vneg shunt
+xshunt vdd 0 out open vdd vneg shunt
 vtarget target 0 {target}
 eservo inp_servo 0 target out 1000
 vin inp_servo inp 0
 
 * open loop for gain and the clamp levels
 xota_open vdd_ota 0 inp_open 0 out_open ota
-xshunt_open vdd 0 out_open open vneg_open shunt
+xshunt_open vdd 0 out_open open vdd vneg_open shunt
 vneg_open vneg_open 0 -6
 vin_open inp_open 0 0
 

@@ -1,20 +1,18 @@
 shunt control range, transconductance, limit and test_open
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/corners/tt.spice
 .include ../../spice/shunt.spice
-.param vsupply=1.8
-.temp 27
 
-vdd vdd 0 {vsupply}
+vdd vdd 0 {vdd}
 
 * ctl swept, test_open low
 vctl ctl 0 0.5
 vtest_low test_low 0 0
 vneg vneg 0 -6
-xshunt vdd 0 ctl test_low vneg shunt
+xshunt vdd 0 ctl test_low vdd vneg shunt
 
 * test_open high, ctl at ground
 vneg_open vneg_open 0 -6
-xopen vdd 0 0 vdd vneg_open shunt
+xopen vdd 0 0 vdd vdd vneg_open shunt
 
 .control
 set num_threads=1

@@ -14,4 +14,4 @@ A replica of the shunt driver (XM19, four times the driver W/L) watches the OTA 
 
 Two earlier versions failed. Feeding the node between the stages put the 2 Mohm nulling resistor in the local loop, which made it a flat gain of about 35 and it oscillated between the rails. A 1:1 replica with a 1.8 Mohm sense resistor set the threshold near 0.5 uA of driver current, which the driver crosses in regulation at ss_cold with 100 uA load (the replica diode under Rg carries most of the gate drive there), so the clamp took over the loop.
 
-Start-up now overshoots by 70 mV at tt (-6.07 V), 20 mV at ff_hot and 15 mV at ss_cold, and comes within 60 mV of its final value in 28 us, 32 us and 67 us.
+With the pump equivalents of the corners (9.0 V behind 16 kohm at ss_cold, 10.0 V behind 11 kohm at tt, 11.0 V behind 7 kohm at ff_hot), 2 nF and 100 uA, start-up no longer overshoots at any corner and comes within 60 mV of its value at 80 us in 49 us at tt, 71 us at ss_cold and 47 us at ff_hot (core_startup_tb.sp, schematic). At ff_hot vneg is still 20 mV short of regulation at 80 us. A late reference winds the output the other way (see core-late-vref-recovery.md).
