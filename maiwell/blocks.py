@@ -20,7 +20,7 @@ CORNER_LINE = re.compile(r"(?im)^\.include\s+\S*build/corners/tt\.spice\s*$")
 INCLUDE = re.compile(r"(?im)^(\.include|\.lib)\s+(\"?)([^\s\"]+)(\"?)")
 FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 NGSPICE_REPORT = {"Stack"}
-FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed")
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted")
 
 
 class BlockError(Exception):

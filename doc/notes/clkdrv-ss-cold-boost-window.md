@@ -26,3 +26,5 @@ Every stage on the lead, lag and dead-time paths whose edge goes through a pfet 
 ## Present state
 
 The margins hold at every corner, but at ss_cold the boost pulse is only 0.31 ns wide at half supply and peaks at 92% of the supply. After en is released at ss_cold, qb needs three periods before it reaches full height. The pump's boost at ss_cold should be checked with these pulses. More room needs a relaxed reference point for the boost margins or delays that vary less across corners.
+
+The 100 MHz rework replaces this design, and the boost pulse at ss_cold is now 2.20 ns (see clkdrv-boost-window).
