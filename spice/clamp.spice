@@ -32,7 +32,7 @@ XC1 gate vneg sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF gate hold, bottom plat
 XR6 gate main_gate vss sky130_fd_pr__res_high_po w=0.35 l=1100 $ 1 Mohm
 XC2 main_gate vneg sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, main clamp on about 1.5 us after the soft one
 XM11 vss main_gate vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ about 30 ohm at ss_cold
-XD1 vneg vss sky130_fd_pr__model__parasitic__diode_pw2dn area=1 perim=4 $ token size, see the note on the diode model
+XD1 vneg vss sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=1e-3 $ token size, see the note on the diode model
 
 * release while enabled
 * both clamp gates are held at vneg while en is high, since through the bleed alone the main clamp kept conducting for about 2 us after en rose
