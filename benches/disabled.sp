@@ -5,21 +5,21 @@ maiwell disabled: from regulation en falls, then 100 uA forced each way
 .include ../build/maiwell.save
 .param vdd=1.8 csensor=2n
 
-ven en_source 0 pwl(0 {vdd} 0.4u {vdd} 0.41u 0)
+ven en_source 0 pwl(0 {vdd} 0.3u {vdd} 0.31u 0)
 vtest_open test_open_source 0 0
 vtest_tap test_tap_source 0 0
 vref vref_source 0 1.0
-iload 0 vneg pwl(0 0 3.5u 0 3.51u 100u 4.5u 100u 4.51u -100u)
+iload 0 vneg pwl(0 0 3.9u 0 3.91u 100u 4.4u 100u 4.41u -100u)
 .ic v(vneg)=-6.0
 .include ../build/pump_start.ic
 
-.meas tran vout_dis avg v(vneg) from=4.2u to=4.5u
-.meas tran vout_dis avg v(vneg) from=5.2u to=5.5u
-.meas tran vout_min min v(vneg) from=0 to=5.5u
+.meas tran vout_dis avg v(vneg) from=4.2u to=4.4u
+.meas tran vout_dis avg v(vneg) from=4.7u to=4.9u
+.meas tran vout_min min v(vneg) from=0 to=4.9u
 
 .control
 set num_threads=1
-tran 0.1n 5.5u
+tran 0.1n 4.9u
 write disabled.raw
 .endc
 .end

@@ -1,4 +1,4 @@
-maiwell enable: every node at ground, en rises, vref arrives 0.5 us later; then again with vref held off for 3 us
+maiwell enable: every node at ground, en rises, vref arrives 0.5 us later; then again with vref held off for the whole run
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include include/maiwell_all.spice
 .include include/fixture.spice
@@ -21,7 +21,7 @@ tran 0.1n 2u
 write enable.raw
 alterparam vref_delay=3u
 reset
-tran 0.1n 3.5u
+tran 0.1n 3u
 meas tran vneg_vref_absent min v(vneg) from=2.5u to=3u
 write enable_late.raw
 .endc

@@ -18,8 +18,12 @@ ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches/include/fixture.spice"
 PARENTS = ["spice/pump.spice", "spice/core.spice", "spice/maiwell.spice"]
 PERIOD = 10e-9
+# share of a ladder segment between h and the node that the disable switch shorts to l
+LADDER_TAP = 0.1
 FIT_WINDOW = 1e-6
 FIT_READ = 0.3e-6
+# nodes that a fit's end state sets, since an operating point can't place them
+CLOCKED = ("xdut.xpump.", "xdut.xclkdrv.", "xdut.pa", "xdut.pb", "xdut.qa", "xdut.qb")
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|singular matrix")
 
 
@@ -135,7 +139,7 @@ iload_fit 0 vneg pwl(0 {first:.4g} {FIT_WINDOW:g} {first:.4g} {FIT_WINDOW + 10e-
     deck = write_deck(setting, tag, body)
     state = pump_start(deck, start, "xdut.xpump.")
     body += initial_conditions(state) + f".ic v(vneg)={start:.4g}\n"
-    nodes = pump_nodes(deck, ("xdut.xpump.", "xdut.xclkdrv."))
+    nodes = pump_nodes(deck, CLOCKED)
     body += ".save v(vneg) " + " ".join(f"v({node})" for node in nodes) + "\n"
     body += control(f"tran 0.1n {stop:g}", "rusage trantime", f"write {tag}.raw")
     simulate(setting, tag, body)
@@ -161,14 +165,23 @@ def equivalent(voc, resistance):
 vthevenin open vss {-voc:.6g}
 rthevenin open vneg {resistance:.6g}
 .ends
+.subckt clkdrv_idle vdd vss ck1 ck2 en pa pb qa qb
+rpa pa vss 1meg
+rpb pb vss 1meg
+rqa qa vss 1meg
+rqb qb vss 1meg
+.ends
 """
 
 
 def with_equivalent(deck_text):
-    """The top cell with its pump replaced by the fitted equivalent, keeping every other instance name."""
-    text, count = re.subn(r"(?im)^(xpump\s.*\s)pump\s*$", r"\1pump_equivalent", deck_text)
-    if count != 1:
-        raise BenchError("spice/maiwell.spice has no single xpump line to replace")
+    """The top cell with its pump replaced by the fitted equivalent and the clock driver by loads, keeping every
+    other instance name. The driver's latches have no single operating point, and the equivalent ignores the
+    phases."""
+    text, pumps = re.subn(r"(?im)^(xpump\s.*\s)pump\s*$", r"\1pump_equivalent", deck_text)
+    text, drivers = re.subn(r"(?im)^(xclkdrv\s.*\s)clkdrv\s*$", r"\1clkdrv_idle", text)
+    if pumps != 1 or drivers != 1:
+        raise BenchError("spice/maiwell.spice has no single xpump and xclkdrv line to replace")
     return text
 
 
@@ -180,7 +193,7 @@ def operating_point(setting, voc, resistance, load, tag, **options):
     simulate(setting, tag, body)
     point = read(setting, tag)
     return {name: float(np.real(value[0])) for name, value in point.items()
-            if not name.startswith("i(") and "#" not in name and not name.startswith("xdut.xpump.")}
+            if not name.startswith("i(") and "#" not in name and not name.startswith(CLOCKED)}
 
 
 def scaled(state, vneg, prefix="xdut."):
@@ -195,7 +208,8 @@ def pump_start(deck, vneg, prefix="xdut.xpump.", offset=0.5):
 
     The pumping nodes, boosted gates, wells and middle plates have no DC path, so the operating point needs
     them held. A node is placed by the stage it belongs to: l nodes at the stage's low end, pumping nodes
-    and gates at its high end, wells an offset under the terminal they follow, and any other node of a
+    and gates at its high end, wells an offset under the terminal they follow, the reset rail at l, the
+    ladder tap a tenth of the way down, middle plates halfway to their clock's mean, and any other node of a
     stage or reset block halfway along it.
     """
     step = vneg / 6
@@ -213,10 +227,14 @@ def pump_start(deck, vneg, prefix="xdut.xpump.", offset=0.5):
                 start[node] = low - offset
             elif local.startswith("wh"):
                 start[node] = high - offset
-            elif local in ("rail", "middle", "order"):
+            elif local in ("rail", "clamp"):
                 start[node] = low
-            elif local.startswith("m"):
+            elif local == "middle":
+                start[node] = high + LADDER_TAP * (low - high)
+            elif local in ("ma", "mb"):
                 start[node] = high / 2 + offset
+            elif local in ("mga", "mgb"):
+                start[node] = high / 2
             else:
                 start[node] = (high + low) / 2
     return start
