@@ -1,58 +1,58 @@
 .subckt pump_stage_hv h l a b ga gb pa pb qa qb vss
 
 * pumping capacitors
-* Two MIMs in series hold up to 10 V between a and pa. The middle plates float,
-* so a deck solving an operating point needs rshunt on them.
-XCa1 a ma sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, series pair makes 1.5 pF
-XCa2 ma pa sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, series pair makes 1.5 pF
-XCb1 b mb sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, series pair makes 1.5 pF
-XCb2 mb pb sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 $ 3 pF, series pair makes 1.5 pF
-Cma ma vss 240f $ wire, bottom plate 8%
-Cmb mb vss 240f $ wire, bottom plate 8%
-Cpa pa vss 240f $ wire, bottom plate 8%
-Cpb pb vss 240f $ wire, bottom plate 8%
+* Each capacitor is a series pair, because a disable holds up to VDD plus six stage steps
+* across it. The middle plates float, so a deck solving an operating point needs rshunt.
+XCa1 a ma sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pF, pair makes 3 pF
+XCa2 ma pa sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pF, pair makes 3 pF
+XCb1 b mb sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pF, pair makes 3 pF
+XCb2 mb pb sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pF, pair makes 3 pF
+Cma ma vss 480f $ bottom plate of the upper capacitor
+Cmb mb vss 480f $ bottom plate of the upper capacitor
+Cpa pa vss 480f $ bottom plate
+Cpb pb vss 480f $ bottom plate
+Ca a vss 20f $ wire
+Cb b vss 20f $ wire
 
 * boost capacitors
-* ga sits near h, up to 7 V under qa, so the boost capacitors are series pairs too.
-XCga1 ga mga sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF, pair makes 145 fF
-XCga2 mga qa sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF, pair makes 145 fF
-XCgb1 gb mgb sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF, pair makes 145 fF
-XCgb2 mgb qb sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 290 fF, pair makes 145 fF
-Cmga mga vss 23f $ wire, bottom plate 8%
-Cmgb mgb vss 23f $ wire, bottom plate 8%
-Cqa qa vss 5f $ wire
-Cqb qb vss 5f $ wire
-Ca a vss 10f $ wire
-Cb b vss 10f $ wire
-Cga ga vss 3f $ wire
-Cgb gb vss 3f $ wire
+XCga1 ga mga sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, pair makes 200 fF
+XCga2 mga qa sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, pair makes 200 fF
+XCgb1 gb mgb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, pair makes 200 fF
+XCgb2 mgb qb sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, pair makes 200 fF
+Cmga mga vss 32f $ bottom plate of the upper capacitor
+Cmgb mgb vss 32f $ bottom plate of the upper capacitor
+Cqa qa vss 32f $ bottom plate
+Cqb qb vss 32f $ bottom plate
+Cga ga vss 5f $ wire
+Cgb gb vss 5f $ wire
 
 * low side, cross-coupled
-XMla a b l wla sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.8 pC in 1 ns
-XMlb b a l wlb sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.8 pC in 1 ns
+* The wells sit at l. A falling node must stay within 0.1 V of l anyway for the pair's
+* gate oxide, so a select would only add a dead zone.
+XMla a b l l sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ carries the slew current of the falling edge
+XMlb b a l l sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ carries the slew current of the falling edge
+XDla l vss sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=1e-3 $ token size, see the note on the diode model
 
-* high side, boosted gates
-XMha a ga h wha sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold and wide, overdrive under 0.5 V at ss
-XMhb b gb h whb sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low threshold and wide, overdrive under 0.5 V at ss
+* high side
+XMha a ga h wha sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ boosted, finishes the transfer
+XMhb b gb h whb sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ boosted, finishes the transfer
+XMda a a h wha sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ conducts from the rising edge, before the boost
+XMdb b b h whb sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ conducts from the rising edge, before the boost
 
-* gate resets
-* Each sits in the high-side well, which rests one threshold under h, so its own threshold
-* carries no body effect and ga precharges close to h - Vth.
-XMra ga h a wha sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, precharges ga close to h - Vth
-XMrb gb h b whb sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, precharges ga close to h - Vth
+* boosted gate precharge and reset
+XMpa ga h a wha sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ ga keeps up with the rise of a
+XMpb gb h b whb sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ gb keeps up with the rise of b
+* The reset is gated by the opposite node, so it clears a boosted gate even while l sits
+* above h at start-up. Gate to drain reaches a boost plus a stage step, hence a 5 V part.
+XMra ga b a wha sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrb gb a b whb sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* well selects
-* Each well follows the lower channel node through a device gated by the higher one. It rests
-* about one threshold under the higher node, so only a dip of more than a threshold is followed.
-XMsla wla l a wla sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ well follows a 1.8 V/ns fall
-XMslb wlb l b wlb sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ well follows a 1.8 V/ns fall
-XMsha wha h a wha sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ well follows a 1.8 V/ns fall
-XMshb whb h b whb sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ well follows a 1.8 V/ns fall
-
-* wells over deep n-well
-XDla wla vss sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22 $ 6 x 5 um well
-XDlb wlb vss sky130_fd_pr__model__parasitic__diode_pw2dn area=30 perim=22 $ 6 x 5 um well
-XDha wha vss sky130_fd_pr__model__parasitic__diode_pw2dn area=50 perim=30 $ 10 x 5 um well
-XDhb whb vss sky130_fd_pr__model__parasitic__diode_pw2dn area=50 perim=30 $ 10 x 5 um well
+* high-side wells
+* A high-side well follows its node up to a threshold under h and is then left there, so it
+* stays under both channel terminals through the high phase and picks the node up again as it falls.
+XMsa wha h a wha sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsb whb h b whb sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDha wha vss sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=1e-3 $ token size, see the note on the diode model
+XDhb whb vss sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=1e-3 $ token size, see the note on the diode model
 
 .ends pump_stage_hv

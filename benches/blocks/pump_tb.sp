@@ -1,67 +1,54 @@
-pump open-loop fit at two loads
+pump at 100 MHz with ideal phases, one load
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/corners/tt.spice
 .include ../../spice/pump_stage.spice
 .include ../../spice/pump_stage_hv.spice
 .include ../../spice/pump_reset.spice
 .include ../../spice/pump.spice
 
-.param supply=1.8 load1=300u load2=400u initial=-6.8 settle=1.5u
-.temp 27
-
+.param load=300u initial=-6.0 boost=2.5n stop=1u
+.options method=gear
 * The middle plates of the series MIM pairs have no DC path.
 .options rshunt=1e9
 
 * supply and enable
-Vdd vdd 0 {supply}
-Ven en 0 {supply}
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
 
-* phases, 1 ns edges, 200 ps non-overlap
-* Each boost rises from the middle of its main edge and has fallen 150 ps before that phase
-* starts to fall. A boost still high while the pumping node drops conducts back into it.
-Vpa pasource 0 PULSE({supply} 0 0 1n 1n 1.7n 5n)
-Vpb pbsource 0 PULSE({supply} 0 2.5n 1n 1n 1.7n 5n)
-Vqa qasource 0 PULSE(0 {supply} 3.2n 0.3n 0.3n 1.05n 5n)
-Vqb qbsource 0 PULSE(0 {supply} 5.7n 0.3n 0.3n 1.05n 5n)
-Rpa pasource pa 5
-Rpb pbsource pb 5
-Rqa qasource qa 5
-Rqb qbsource qb 5
+* ideal phases, 1.5 ns edges, 0.3 ns both low between the 50% points
+* Each boost rises 0.2 ns after its main phase has risen and has fallen before that
+* phase starts to fall.
+Vpa pa 0 PULSE(0 {vdd} 0.3n 1.5n 1.5n 3.2n 10n)
+Vpb pb 0 PULSE({vdd} 0 0 1.5n 1.5n 3.8n 10n)
+Vqa qa 0 PULSE(0 {vdd} 2.0n 0.4n 0.4n {boost-0.4n} 10n)
+Vqb qb 0 PULSE(0 {vdd} 7.0n 0.4n 0.4n {boost-0.4n} 10n)
 
 xpump vdd 0 en pa pb qa qb vneg pump
 
 * sensor stand-in
 Cload vneg 0 20p
 Vsense sense vneg 0
-Iload 0 sense PWL(0 0 1n {load1} {settle} {load1} {settle+10n} {load2})
-* Floating pumping nodes and wells give no DC solution, so every one is set near
-* its pumping level, scaled from the starting output.
-.ic v(vneg)={initial}
-+ v(xpump.a1)={0} v(xpump.ga1)={0-0.5} v(xpump.xstage1.wla)={initial*1/6-0.5} v(xpump.xstage1.wha)={0-0.5} v(xpump.b1)={0} v(xpump.gb1)={0-0.5} v(xpump.xstage1.wlb)={initial*1/6-0.5} v(xpump.xstage1.whb)={0-0.5} v(xpump.xreset1.well)={initial*1/6-0.5} v(xpump.xreset1.rail)={initial*1/6-0.5} v(xpump.xreset1.middle)={initial*1/6-0.25} v(xpump.l1)={initial*1/6}
-+ v(xpump.a2)={initial*1/6} v(xpump.ga2)={initial*1/6-0.5} v(xpump.xstage2.wla)={initial*2/6-0.5} v(xpump.xstage2.wha)={initial*1/6-0.5} v(xpump.b2)={initial*1/6} v(xpump.gb2)={initial*1/6-0.5} v(xpump.xstage2.wlb)={initial*2/6-0.5} v(xpump.xstage2.whb)={initial*1/6-0.5} v(xpump.xreset2.well)={initial*2/6-0.5} v(xpump.xreset2.rail)={initial*2/6-0.5} v(xpump.xreset2.middle)={initial*2/6-0.25} v(xpump.l2)={initial*2/6}
-+ v(xpump.a3)={initial*2/6} v(xpump.ga3)={initial*2/6-0.5} v(xpump.xstage3.wla)={initial*3/6-0.5} v(xpump.xstage3.wha)={initial*2/6-0.5} v(xpump.b3)={initial*2/6} v(xpump.gb3)={initial*2/6-0.5} v(xpump.xstage3.wlb)={initial*3/6-0.5} v(xpump.xstage3.whb)={initial*2/6-0.5} v(xpump.xreset3.well)={initial*3/6-0.5} v(xpump.xreset3.rail)={initial*3/6-0.5} v(xpump.xreset3.middle)={initial*3/6-0.25} v(xpump.l3)={initial*3/6}
-+ v(xpump.a4)={initial*3/6} v(xpump.ga4)={initial*3/6-0.5} v(xpump.xstage4.wla)={initial*4/6-0.5} v(xpump.xstage4.wha)={initial*3/6-0.5} v(xpump.xstage4.ma)={(initial*3/6+supply)/2} v(xpump.b4)={initial*3/6} v(xpump.gb4)={initial*3/6-0.5} v(xpump.xstage4.wlb)={initial*4/6-0.5} v(xpump.xstage4.whb)={initial*3/6-0.5} v(xpump.xstage4.mb)={(initial*3/6+supply)/2} v(xpump.xstage4.mga)={(initial*3/6-0.5)/2} v(xpump.xstage4.mgb)={(initial*3/6-0.5)/2} v(xpump.xreset4.well)={initial*4/6-0.5} v(xpump.xreset4.rail)={initial*4/6-0.5} v(xpump.xreset4.middle)={initial*4/6-0.25} v(xpump.l4)={initial*4/6}
-+ v(xpump.a5)={initial*4/6} v(xpump.ga5)={initial*4/6-0.5} v(xpump.xstage5.wla)={initial*5/6-0.5} v(xpump.xstage5.wha)={initial*4/6-0.5} v(xpump.xstage5.ma)={(initial*4/6+supply)/2} v(xpump.b5)={initial*4/6} v(xpump.gb5)={initial*4/6-0.5} v(xpump.xstage5.wlb)={initial*5/6-0.5} v(xpump.xstage5.whb)={initial*4/6-0.5} v(xpump.xstage5.mb)={(initial*4/6+supply)/2} v(xpump.xstage5.mga)={(initial*4/6-0.5)/2} v(xpump.xstage5.mgb)={(initial*4/6-0.5)/2} v(xpump.xreset5.well)={initial*5/6-0.5} v(xpump.xreset5.rail)={initial*5/6-0.5} v(xpump.xreset5.middle)={initial*5/6-0.25} v(xpump.l5)={initial*5/6}
-+ v(xpump.a6)={initial*5/6} v(xpump.ga6)={initial*5/6-0.5} v(xpump.xstage6.wla)={initial*6/6-0.5} v(xpump.xstage6.wha)={initial*5/6-0.5} v(xpump.xstage6.ma)={(initial*5/6+supply)/2} v(xpump.b6)={initial*5/6} v(xpump.gb6)={initial*5/6-0.5} v(xpump.xstage6.wlb)={initial*6/6-0.5} v(xpump.xstage6.whb)={initial*5/6-0.5} v(xpump.xstage6.mb)={(initial*5/6+supply)/2} v(xpump.xstage6.mga)={(initial*5/6-0.5)/2} v(xpump.xstage6.mgb)={(initial*5/6-0.5)/2} v(xpump.xreset6.well)={initial*6/6-0.5} v(xpump.xreset6.rail)={initial*6/6-0.5} v(xpump.xreset6.middle)={initial*6/6-0.25}
+Iload 0 sense {load}
 
-.save all
-+ @m.xpump.xstage1.xmha.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump.xstage1.xmhb.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xpump.xstage6.xmha.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpump.xstage6.xmhb.msky130_fd_pr__nfet_01v8_lvt[id]
+* Floating pumping nodes, gates, wells and middle plates have no DC solution, so each
+* starts at its level in the phase of t = 0, scaled from the starting output.
+.ic v(vneg)={initial}
++ v(xpump.a1)={initial*1/6} v(xpump.b1)={0} v(xpump.ga1)={initial*1/6} v(xpump.gb1)={0-0.4} v(xpump.xstage1.wha)={initial*1/6} v(xpump.xstage1.whb)={0-0.4} v(xpump.xreset1.rail)={initial*1/6} v(xpump.xreset1.clamp)={initial*1/6} v(xpump.xreset1.middle)={(0*9+initial*1/6)/10} v(xpump.l1)={initial*1/6}
++ v(xpump.a2)={initial*2/6} v(xpump.b2)={initial*1/6} v(xpump.ga2)={initial*2/6} v(xpump.gb2)={initial*1/6-0.4} v(xpump.xstage2.wha)={initial*2/6} v(xpump.xstage2.whb)={initial*1/6-0.4} v(xpump.xreset2.rail)={initial*2/6} v(xpump.xreset2.clamp)={initial*2/6} v(xpump.xreset2.middle)={(initial*1/6*9+initial*2/6)/10} v(xpump.l2)={initial*2/6}
++ v(xpump.a3)={initial*3/6} v(xpump.b3)={initial*2/6} v(xpump.ga3)={initial*3/6} v(xpump.gb3)={initial*2/6-0.4} v(xpump.xstage3.wha)={initial*3/6} v(xpump.xstage3.whb)={initial*2/6-0.4} v(xpump.xreset3.rail)={initial*3/6} v(xpump.xreset3.clamp)={initial*3/6} v(xpump.xreset3.middle)={(initial*2/6*9+initial*3/6)/10} v(xpump.xstage3.ma)={initial*3/6/2} v(xpump.xstage3.mb)={(initial*2/6+vdd)/2} v(xpump.xstage3.mga)={initial*3/6/2} v(xpump.xstage3.mgb)={(initial*2/6-0.4)/2} v(xpump.l3)={initial*3/6}
++ v(xpump.a4)={initial*4/6} v(xpump.b4)={initial*3/6} v(xpump.ga4)={initial*4/6} v(xpump.gb4)={initial*3/6-0.4} v(xpump.xstage4.wha)={initial*4/6} v(xpump.xstage4.whb)={initial*3/6-0.4} v(xpump.xreset4.rail)={initial*4/6} v(xpump.xreset4.clamp)={initial*4/6} v(xpump.xreset4.middle)={(initial*3/6*9+initial*4/6)/10} v(xpump.xstage4.ma)={initial*4/6/2} v(xpump.xstage4.mb)={(initial*3/6+vdd)/2} v(xpump.xstage4.mga)={initial*4/6/2} v(xpump.xstage4.mgb)={(initial*3/6-0.4)/2} v(xpump.l4)={initial*4/6}
++ v(xpump.a5)={initial*5/6} v(xpump.b5)={initial*4/6} v(xpump.ga5)={initial*5/6} v(xpump.gb5)={initial*4/6-0.4} v(xpump.xstage5.wha)={initial*5/6} v(xpump.xstage5.whb)={initial*4/6-0.4} v(xpump.xreset5.rail)={initial*5/6} v(xpump.xreset5.clamp)={initial*5/6} v(xpump.xreset5.middle)={(initial*4/6*9+initial*5/6)/10} v(xpump.xstage5.ma)={initial*5/6/2} v(xpump.xstage5.mb)={(initial*4/6+vdd)/2} v(xpump.xstage5.mga)={initial*5/6/2} v(xpump.xstage5.mgb)={(initial*4/6-0.4)/2} v(xpump.l5)={initial*5/6}
++ v(xpump.a6)={initial*6/6} v(xpump.b6)={initial*5/6} v(xpump.ga6)={initial*6/6} v(xpump.gb6)={initial*5/6-0.4} v(xpump.xstage6.wha)={initial*6/6} v(xpump.xstage6.whb)={initial*5/6-0.4} v(xpump.xreset6.rail)={initial*6/6} v(xpump.xreset6.clamp)={initial*6/6} v(xpump.xreset6.middle)={(initial*5/6*9+initial*6/6)/10} v(xpump.xstage6.ma)={initial*6/6/2} v(xpump.xstage6.mb)={(initial*5/6+vdd)/2} v(xpump.xstage6.mga)={initial*6/6/2} v(xpump.xstage6.mgb)={(initial*5/6-0.4)/2}
+
+.save i(vdd) v(vneg) v(en) v(pa) v(pb) v(qa) v(qb) v(vdd) v(vneg) v(xpump.a1) v(xpump.a2) v(xpump.a3) v(xpump.a4) v(xpump.a5) v(xpump.a6) v(xpump.b1) v(xpump.b2) v(xpump.b3) v(xpump.b4) v(xpump.b5) v(xpump.b6) v(xpump.ga1) v(xpump.ga2) v(xpump.ga3) v(xpump.ga4) v(xpump.ga5) v(xpump.ga6) v(xpump.gb1) v(xpump.gb2) v(xpump.gb3) v(xpump.gb4) v(xpump.gb5) v(xpump.gb6) v(xpump.l1) v(xpump.l2) v(xpump.l3) v(xpump.l4) v(xpump.l5) v(xpump.xreset1.clamp) v(xpump.xreset1.middle) v(xpump.xreset1.rail) v(xpump.xreset2.clamp) v(xpump.xreset2.middle) v(xpump.xreset2.rail) v(xpump.xreset3.clamp) v(xpump.xreset3.middle) v(xpump.xreset3.rail) v(xpump.xreset4.clamp) v(xpump.xreset4.middle) v(xpump.xreset4.rail) v(xpump.xreset5.clamp) v(xpump.xreset5.middle) v(xpump.xreset5.rail) v(xpump.xreset6.clamp) v(xpump.xreset6.middle) v(xpump.xreset6.rail) v(xpump.xstage1.wha) v(xpump.xstage1.whb) v(xpump.xstage2.wha) v(xpump.xstage2.whb) v(xpump.xstage3.ma) v(xpump.xstage3.mb) v(xpump.xstage3.mga) v(xpump.xstage3.mgb) v(xpump.xstage3.wha) v(xpump.xstage3.whb) v(xpump.xstage4.ma) v(xpump.xstage4.mb) v(xpump.xstage4.mga) v(xpump.xstage4.mgb) v(xpump.xstage4.wha) v(xpump.xstage4.whb) v(xpump.xstage5.ma) v(xpump.xstage5.mb) v(xpump.xstage5.mga) v(xpump.xstage5.mgb) v(xpump.xstage5.wha) v(xpump.xstage5.whb) v(xpump.xstage6.ma) v(xpump.xstage6.mb) v(xpump.xstage6.mga) v(xpump.xstage6.mgb) v(xpump.xstage6.wha) v(xpump.xstage6.whb)
 
 .control
 set num_threads=1
-tran 50p 3u
-meas tran vout1 avg v(vneg) from=1.4u to=1.5u
-meas tran vout2 avg v(vneg) from=2.9u to=3.0u
-meas tran current1 avg i(vsense) from=1.4u to=1.5u
-meas tran current2 avg i(vsense) from=2.9u to=3.0u
-let rout = (vout2 - vout1) / (current2 - current1)
-let vth = -(vout1 - current1 * rout)
-let iat6 = (vth - 6) / rout
-print rout vth iat6
-setplot tran1
+tran 50p 1u
+meas tran vout avg v(vneg) from=0.7u to=1u
+meas tran supply avg i(vdd) from=0.7u to=1u
 write pump_tb.raw
-rusage time
+rusage all
 .endc
 
 .end

@@ -6,4 +6,4 @@ The reset device from ga to a was first placed in the low-side well, which rests
 
 ## Fix
 
-The reset sits in the high-side well, whose select device holds it at about h - Vth during the high phase, so the reset's source and body are close. The reset uses nfet_01v8_lvt at w = 2 um so that the precharge ends closer to h - Vth within the rising edge.
+The reset sits in the high-side well, whose select device holds it at about h - Vth during the high phase, so the reset's source and body are close. The reset uses nfet_01v8_lvt, now at w = 8 um (see pump-gate-precharge-lag), so that the precharge ends closer to h - Vth within the rising edge.

@@ -4,10 +4,14 @@
 
 A body-select pair gated by the two channel terminals leaves a dead zone of one threshold. During the non-overlap time a pumping node sits under l by the transfer step (0.2 to 0.6 V) while the pair holds the well at l, so the node's junction is forward-biased by the step.
 
-A select gated by the higher terminal alone keeps the well about one threshold under that terminal and follows any deeper dip, so in steady pumping every junction is reverse-biased. Its weakness is that the well never moves down on its own. When l moves down (start-up, or a lighter load after a heavy one) the well is left up to 0.66 V above l until a dip of more than a threshold pulls it along.
+A select gated by the higher terminal alone keeps the well about one threshold under that terminal and follows any deeper dip. Its weakness is that the well never moves up on its own once a dip has pulled it down. In the regulation run at tt the stage 3 low-side well wlb sat far enough under l that the switch gated by a saw about 3.9 V from gate to body, and the pump and clock driver deck showed the low-side wells 0.75 V under l.
 
-Adding a tie from the well to its node gated by the opposite node (a tied while b is high) did not help. With 1 ns edges and 200 ps of non-overlap the tie is still on while the node starts to rise, and it dragged the well up to 0.6 V above l.
+Tying the high-side well to h through a device gated by its own node, so that it follows h during the overshoot, failed as the note on the dead zone predicts. The well was left at h when the node fell, and the high-side junctions were forward-biased by up to 0.75 V.
+
+## Fix
+
+Each low-side well has three selects. One ties it to l and is gated by its node, so it holds the well at l while the node is high. One ties it to its node and is gated by the other node, so it holds the well at the node while that node is low. The select gated by l remains, as a low-threshold 4 um device, to follow a dip that starts before the other node has risen. The high-side well keeps its single select gated by h, now a low-threshold device, so it rests closer under h.
 
 ## Present state
 
-The stage uses the single select gated by the higher terminal. The forward figure is not met (see the pump bench figures). A well that follows l downward without following the node upward needs a select whose gate is above both terminals only while the node is low, and no stage port carries such a signal.
+At tt with vneg held near -6 V the low-side wells stay within about 0.2 V of the lower terminal, against 0.75 V before. The forward figure is still above 0.1 V (see pump-stage-step-spread). The well follows its node's ripple in the low phase, and the node can sit above a dipping l, so a low-side well still rises up to 0.2 V above l for about 0.2 ns. A stage 6 node dips 0.56 V under l before the other node has risen, and its well lags by about 0.24 V.

@@ -1,0 +1,15 @@
+# High-side drive at ss_cold
+
+## Failure
+
+At ss_cold the 100 MHz pump holds -6.77 V at 100 uA and -5.01 V at 200 uA (benches/blocks/pump_tb.sp, 20 pF, ideal phases with a 2.0 ns boost, schematic). That is about 8.5 V behind 17.6 kohm and 140 uA at -6.0 V, against 9.0 V, 16 kohm and 190 uA. Stages 3 to 6 step by 0.70 to 0.77 V at 200 uA and stages 1 and 2 by 1.07 and 1.13 V, and the rising node of every stage overshoots h by 0.53 to 0.96 V, because the high side has not finished its transfer.
+
+## Cause
+
+The boosted gate reaches only 0.83 to 0.97 V above h. It is precharged to one threshold under h and lifted by 0.77 of the boost phase, because the 200 fF boost capacitor shares its charge with about 60 fF of gate and junction. The high-side switch is an nfet_01v8_lvt whose threshold is about 0.65 V at -20 C, and its well rests 0.4 to 0.6 V under h, which halves its current (a 20 um device at 0.82 V gate and 0.3 V drain carries 1.2 mA with its body at the source and 0.6 mA with 0.45 V of body bias).
+
+The node parasitics also cost Thevenin voltage. The boost capacitor hangs on the pumping node from the start of its fall until it has risen to within a threshold of h, which is 6.7% of Cp, and in stages 3 to 6 the middle plate of the series pair adds its bottom plate (480 fF on 6 pF).
+
+## Present state
+
+Not fixed. A larger boost capacitor, a wider high-side switch, a wider diode clamp, capacitors on the l nodes and a well select gated by the opposite boosted gate were tried, but only before the well diode correction (pump-well-diode-area), so their figures are not kept. A gate drive that starts from h rather than from h less a threshold, or a high-side well that stays at h through the boost without being left above a falling node, is what the slow corner needs.
