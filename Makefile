@@ -2,9 +2,17 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all test signoff check sim clean
+.PHONY: all test signoff check sim blocks crossings clean
 
-all: build/maiwell.save build/pump_start.ic build/pump_ground.ic
+# block decks, each block's shortest first, and the corners that cross the sign-off's own
+BLOCK_DECKS := clkdrv_tb pump_tb core_tb core_disable_tb tapsw_tb
+CORNERS := tt ss_cold ff_hot
+CROSSINGS := ss_cold_passive_high ff_hot_low_supply tt_res_low_cap_high tt_res_high_cap_low
+
+all: build/maiwell.save build/pump_start.ic build/pump_ground.ic build/corners/tt.spice
+
+build/corners/tt.spice: maiwell/corners.py
+	$(PYTHON) -m maiwell.corners build/corners
 
 build/maiwell.save: benches/include/save_top.sp benches/include/maiwell_all.spice $(wildcard spice/*.spice) maiwell/netlist.py
 	mkdir -p build
@@ -31,6 +39,12 @@ check: test signoff
 sim: all
 	$(SIGNOFF) sim signoff/maiwell.toml regulation --corner tt --samples 0
 	$(PYTHON) -m maiwell.plot build/signoff/maiwell.sim.regulation/spec/regulation/tt build/vneg_tt.png
+
+blocks: build/corners/tt.spice
+	status=0; for deck in $(BLOCK_DECKS); do $(PYTHON) -m maiwell.blocks benches/blocks/$$deck.sp $(CORNERS) || status=1; done; exit $$status
+
+crossings: build/corners/tt.spice
+	status=0; for deck in $(BLOCK_DECKS); do $(PYTHON) -m maiwell.blocks benches/blocks/$$deck.sp $(CROSSINGS) || status=1; done; exit $$status
 
 clean:
 	rm -rf build
