@@ -65,8 +65,8 @@ def pump(setting):
     print(f"vout_min = {float(np.min(vneg[time >= OPENED])):.6g}")
     print(f"forward = {forward.value:.4g}")
     print(f"stress = {stress.value:.4g}")
-    print(f"worst forward at {forward.where}")
-    print(f"worst stress at {stress.where}")
+    print(f"worst forward at {forward.where}, {forward.time * 1e6:.4g} us")
+    print(f"worst stress at {stress.where}, {stress.time * 1e6:.4g} us")
     (setting.folder / "pump.raw").unlink()
 
 

@@ -41,6 +41,7 @@ class RatingsError(Exception):
 class Figure:
     value: float
     where: str
+    time: float = float("nan")
 
 
 def _terminals(device):
@@ -93,20 +94,21 @@ def measure(devices, waves, start_time=0.0):
     if not start.any():
         raise RatingsError(f"the waveform ends before {start_time}")
     junctions, pairs = checks(devices)
+    times = np.real(np.asarray(time))[start]
     forward = Figure(-np.inf, "")
     for where, anode, cathode in junctions:
-        value = float(np.max(np.asarray(_trace(waves, anode, start) - _trace(waves, cathode, start))))
-        if value > forward.value:
-            forward = Figure(value, where)
+        difference = np.broadcast_to(np.asarray(_trace(waves, anode, start) - _trace(waves, cathode, start)), times.shape)
+        index = int(np.argmax(difference))
+        if difference[index] > forward.value:
+            forward = Figure(float(difference[index]), where, float(times[index]))
     stress = Figure(-np.inf, "")
     for where, first, second, rating in pairs:
-        difference = np.asarray(_trace(waves, first, start) - _trace(waves, second, start))
-        if where.endswith("reverse"):
-            value = float(np.max(difference)) / rating
-        else:
-            value = float(np.max(np.abs(difference))) / rating
-        if value > stress.value:
-            stress = Figure(value, where)
+        difference = np.broadcast_to(np.asarray(_trace(waves, first, start) - _trace(waves, second, start)), times.shape)
+        if not where.endswith("reverse"):
+            difference = np.abs(difference)
+        index = int(np.argmax(difference))
+        if difference[index] / rating > stress.value:
+            stress = Figure(float(difference[index]) / rating, where, float(times[index]))
     return forward, stress
 
 
@@ -126,8 +128,8 @@ def main(argv=None):
     suffix = arguments.name
     print(f"forward{suffix} = {forward.value:.6g}")
     print(f"stress{suffix} = {stress.value:.6g}")
-    print(f"worst forward{suffix} at {forward.where}")
-    print(f"worst stress{suffix} at {stress.where}")
+    print(f"worst forward{suffix} at {forward.where}, {forward.time * 1e6:.4g} us")
+    print(f"worst stress{suffix} at {stress.where}, {stress.time * 1e6:.4g} us")
     return 0
 
 

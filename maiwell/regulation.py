@@ -57,8 +57,8 @@ def regulation(setting):
     stress = max(stresses, key=lambda figure: figure.value)
     print(f"forward = {forward.value:.4g}")
     print(f"stress = {stress.value:.4g}")
-    print(f"worst forward at {forward.where}")
-    print(f"worst stress at {stress.where}")
+    print(f"worst forward at {forward.where}, {forward.time * 1e6:.4g} us")
+    print(f"worst stress at {stress.where}, {stress.time * 1e6:.4g} us")
 
 
 if __name__ == "__main__":

@@ -39,6 +39,15 @@ def test_worst_of_unequal_junctions_both_ways(tmp_path):
     assert forward.value == pytest.approx(0.6) and forward.where == "x1.xd1 a-c"
 
 
+def test_time_of_the_worst(tmp_path):
+    forward, stress = figures("ratings_cell.sp", TABLE, tmp_path)
+    assert forward.time == pytest.approx(1e-9)
+    table = [row[:] for row in TABLE]
+    table[2] = [2e-9, -0.45, 0.1, 0.0, 1.8]
+    forward, _ = figures("ratings_cell.sp", table, tmp_path)
+    assert forward.time == pytest.approx(2e-9)
+
+
 def test_pfet_junction_sign(tmp_path):
     # drain 0.25 V above the n-well forward-biases the pfet, not the reverse
     table = [row[:] for row in TABLE]
