@@ -33,6 +33,12 @@ bload 0 vneg i = v(ramp) * v(scale)
 
 
 def pump(setting):
+    supply = sim.corner_supply(setting.corner)
+    if supply is not None and abs(supply - setting.vdd) > 1e-6:
+        setting.cells.read_text()
+        setting.header.read_text()
+        print(f"note: {setting.corner} at {setting.vdd:g} V is the tester's point; the tester procedure is not written, so nothing is simulated")
+        return
     voc, resistance = sim.pump_estimate(setting.process, setting.vdd)
     expected = (voc - 5.3) / resistance
     first_load, rate = 0.5 * expected, 1.5 * expected / RAMP

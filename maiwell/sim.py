@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -39,8 +40,18 @@ class Setting:
             self.cells = Path(os.environ["SIGNOFF_NETLIST"])
             self.process = os.environ["SIGNOFF_PROCESS"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
         except (KeyError, ValueError) as error:
             raise BenchError(f"the sign-off's settings are missing or garbled: {error}") from None
+
+
+def corner_supply(corner, limits=ROOT / "signoff/maiwell.limits.toml"):
+    """The supply of a named corner of the specification, or None for a corner it does not name."""
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"can't read the corners of {limits}: {error}") from None
+    return next((float(entry["vdd"]) for entry in table.get("corner", []) if entry.get("name") == corner), None)
 
 
 def pump_estimate(process, vdd):

@@ -43,3 +43,18 @@ def test_sources_swaps_the_top_cell():
             sim.sources()
         finally:
             sim.FIXTURE = original
+
+
+def test_corner_supply_reads_the_specification(tmp_path):
+    assert sim.corner_supply("ss_cold") == pytest.approx(1.62)
+    assert sim.corner_supply("ff_hot") == pytest.approx(1.98)
+    assert sim.corner_supply("nokit_cold") is None
+
+
+def test_corner_supply_of_a_garbled_file_fails(tmp_path):
+    garbled = tmp_path / "limits.toml"
+    garbled.write_text("[[corner]\nname = ")
+    with pytest.raises(sim.BenchError):
+        sim.corner_supply("tt", garbled)
+    with pytest.raises(sim.BenchError):
+        sim.corner_supply("tt", tmp_path / "missing.toml")
