@@ -218,7 +218,8 @@ def pump_start(deck, vneg, prefix="xdut.xpump.", offset=0.5):
     """Initial voltages of the pump's floating nodes, stage k spanning (k-1)/6 to k/6 of vneg.
 
     The pumping nodes, boosted gates, wells and middle plates have no DC path, so the operating point needs
-    them held. A node is placed by the stage it belongs to: l nodes at the stage's low end, pumping nodes
+    them held. A node is placed by the stage it belongs to: l nodes at the stage's low end, the middle plates of
+    their reservoir pairs halfway to vss, pumping nodes
     and gates at its high end, wells an offset under the terminal they follow, the reset rail at l, the
     ladder tap a tenth of the way down, middle plates halfway to their clock's mean, and any other node of a
     stage or reset block halfway along it.
@@ -229,6 +230,8 @@ def pump_start(deck, vneg, prefix="xdut.xpump.", offset=0.5):
         name = node.removeprefix(prefix)
         if match := re.fullmatch(r"l(\d)", name):
             start[node] = int(match[1]) * step
+        elif match := re.fullmatch(r"ml(\d)", name):
+            start[node] = int(match[1]) * step / 2
         elif match := re.fullmatch(r"(g?)[ab](\d)", name):
             start[node] = (int(match[2]) - 1) * step - offset * bool(match[1])
         elif match := re.fullmatch(r"x(?:stage|reset)(\d)\.(\w+)", name):
