@@ -20,7 +20,9 @@ FIXTURE = ROOT / "benches/include/fixture.spice"
 PARENTS = ["spice/pump.spice", "spice/core.spice", "spice/maiwell.spice"]
 PERIOD = 10e-9
 # share of a ladder segment between h and the node that the disable switch shorts to l
-LADDER_TAP = 0.1
+LADDER_TAP = 0.01
+# a high-side well starts further under h than its gate, so that it starts below the gate
+WELL_MARGIN = 1.2
 FIT_WINDOW = 1e-6
 FIT_READ = 0.3e-6
 # nodes that a fit's end state sets, since an operating point can't place them
@@ -218,11 +220,11 @@ def pump_start(deck, vneg, prefix="xdut.xpump.", offset=0.5):
     """Initial voltages of the pump's floating nodes, stage k spanning (k-1)/6 to k/6 of vneg.
 
     The pumping nodes, boosted gates, wells and middle plates have no DC path, so the operating point needs
-    them held. A node is placed by the stage it belongs to: l nodes at the stage's low end, the middle plates of
-    their reservoir pairs halfway to vss, pumping nodes
-    and gates at its high end, wells an offset under the terminal they follow, the reset rail at l, the
-    ladder tap a tenth of the way down, middle plates halfway to their clock's mean, and any other node of a
-    stage or reset block halfway along it.
+    them held. A node is placed by the stage it belongs to: l nodes and reset rails at the stage's low end,
+    the middle plates of the l-node reservoirs halfway to vss, pumping nodes and gates at its high end, wells
+    an offset under the terminal they follow (high-side wells a little further, under their gates), the
+    ladder tap a hundredth of the way down, the pumping capacitors' middle plates about halfway to their
+    clock, and any other node of a stage or reset block halfway along it.
     """
     step = vneg / 6
     start = {}
@@ -232,6 +234,8 @@ def pump_start(deck, vneg, prefix="xdut.xpump.", offset=0.5):
             start[node] = int(match[1]) * step
         elif match := re.fullmatch(r"ml(\d)", name):
             start[node] = int(match[1]) * step / 2
+        elif match := re.fullmatch(r"rail(\d)", name):
+            start[node] = int(match[1]) * step
         elif match := re.fullmatch(r"(g?)[ab](\d)", name):
             start[node] = (int(match[2]) - 1) * step - offset * bool(match[1])
         elif match := re.fullmatch(r"x(?:stage|reset)(\d)\.(\w+)", name):
@@ -240,7 +244,7 @@ def pump_start(deck, vneg, prefix="xdut.xpump.", offset=0.5):
             if local.startswith("wl") or local == "well":
                 start[node] = low - offset
             elif local.startswith("wh"):
-                start[node] = high - offset
+                start[node] = high - WELL_MARGIN * offset
             elif local in ("rail", "clamp"):
                 start[node] = low
             elif local == "middle":

@@ -1,9 +1,11 @@
-.subckt pump_reset vdd vss en h l a b ga gb
+.subckt pump_reset vdd vss en h l a b rail
 
 * ladder segment, vss to vneg
 * The segment is stiff while disabled, so the ladder holds l1 to l5 in proportion while the
 * clamp lifts vneg.
-XRupper h middle vss sky130_fd_pr__res_high_po w=0.35 l=27 $ 25 kohm, six make 150 kohm disabled
+* Each rail source feeds about 1.4 uA into its l while disabled, and only the ladder carries it
+* away, so the disabled segment is kept near 7 kohm to hold every l within 0.1 V of ground.
+XRupper h middle vss sky130_fd_pr__res_high_po w=0.35 l=5.4 $ 5 kohm, six make 42 kohm disabled
 XRlower middle l vss sky130_fd_pr__res_high_po w=0.35 l=513 $ 475 kohm, six make 3 Mohm enabled
 XMladder middle rail l l sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 kohm across the lower part while disabled
 
@@ -19,8 +21,6 @@ XMclamp2 clamp clamp l l sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * Pumping nodes dip under l at every falling edge. The 5 V threshold keeps these off then.
 XMa a rail l l sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb b rail l l sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMga ga rail l l sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a boosted gate sits up to 3 V over l
-XMgb gb rail l l sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a boosted gate sits up to 3 V over l
 
 * stage order
 * Conducts only while l rises above h, as it can while the pump starts, and carries the

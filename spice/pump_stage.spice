@@ -1,4 +1,4 @@
-.subckt pump_stage h l a b ga gb pa pb qa qb vss
+.subckt pump_stage h l a b ga gb pa pb qa qb rail vss
 
 * pumping capacitors
 XCa a pa sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF sets 10 kohm over six stages at 100 MHz
@@ -32,17 +32,36 @@ XMdb b b h whb sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps
 * boosted gate precharge and reset
 XMpa ga h a wha sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ ga keeps up with the rise of a
 XMpb gb h b whb sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ gb keeps up with the rise of b
+* Once its node overshoots h the gate is brought up to h itself, so the boost starts from h.
+* A low-threshold part here would drain the boost at tt, where the overshoot exceeds its threshold.
+XMqa ga a h wha sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMqb gb b h whb sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The reset is gated by the opposite node, so it clears a boosted gate even while l sits
 * above h at start-up. Gate to drain reaches a boost plus a stage step, hence a 5 V part.
 XMra ga b a wha sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrb gb a b whb sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * high-side wells
-* A high-side well follows its node up to a threshold under h and is then left there, so it
-* stays under both channel terminals through the high phase and picks the node up again as it falls.
-XMsa wha h a wha sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsb whb h b whb sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A well must never sit above its gate node, which lags its rising node by a threshold until the
+* h precharge takes over. The well is tied to its node while the opposite node is high, helped
+* on the falling edge by the select gated by h, and to its gate node from there on, so it rises
+* no faster than the gate and rests a threshold under h through the boost.
+XMsa wha b a wha sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsb whb a b whb sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfa wha h a wha sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfb whb h b whb sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwa wha h ga wha sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMwb whb h gb whb sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDha wha vss sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=1e-3 $ token size, see the note on the diode model
 XDhb whb vss sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=1e-3 $ token size, see the note on the diode model
+
+* disabled
+* The local reset ties a and b to l, the gates follow their node and the high-side wells go to
+* l, so nothing floats once the stage step has collapsed. The well ties sit in the low-side
+* well, because a node left high by the last edge stays above h until its reset has pulled it down.
+XMta ga rail a wha sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtb gb rail b whb sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMua wha rail l l sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMub whb rail l l sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends pump_stage

@@ -10,6 +10,10 @@ The boosted gate reaches only 0.83 to 0.97 V above h. It is precharged to one th
 
 The node parasitics also cost Thevenin voltage. The boost capacitor hangs on the pumping node from the start of its fall until it has risen to within a threshold of h, which is 6.7% of Cp, and in stages 3 to 6 the middle plate of the series pair adds its bottom plate (480 fF on 6 pF).
 
+## Gate precharged to h
+
+A standard-threshold device from h to the gate, gated by the pumping node, now brings the gate up to h itself once the node overshoots h, so the boost starts from h instead of from a threshold under it. With the well changes of pump-gate-well-lag, benches/blocks/pump_tb.sp (1 us from -6.0 V, schematic) gives at ss_cold -7.02 V at 100 uA and -6.34 V at 200 uA, about 7.7 V behind 6.8 kohm and 250 uA at -6.0 V. At 150 uA the pump holds -6.69 V against -6.11 V before. With the l node reservoirs of pump-edge-dip the same runs give -6.83 and -6.34 V, about 7.3 V behind 4.9 kohm and 270 uA at -6.0 V. A low-threshold part in the same place drained the boost at tt, where the node overshoots h by more than its threshold, and lost 0.65 V at 300 uA.
+
 ## Present state
 
-Not fixed. A larger boost capacitor, a wider high-side switch, a wider diode clamp, capacitors on the l nodes and a well select gated by the opposite boosted gate were tried, but only before the well diode correction (pump-well-diode-area), so their figures are not kept. A gate drive that starts from h rather than from h less a threshold, or a high-side well that stays at h through the boost without being left above a falling node, is what the slow corner needs.
+The output resistance target is met at ss_cold. The Thevenin voltage is not, and at 7.3 to 7.7 V it is further from 9.0 V than the 8.5 V fitted before, although the current at -6.0 V has risen from about 140 uA to about 270 uA. The fitted figure is from two 1 us runs and should be repeated with the pump bench's own load search.

@@ -15,3 +15,7 @@ Each low-side well has three selects. One ties it to l and is gated by its node,
 ## Present state
 
 At tt with vneg held near -6 V the low-side wells stay within about 0.2 V of the lower terminal, against 0.75 V before. The forward figure is still above 0.1 V (see pump-stage-step-spread). The well follows its node's ripple in the low phase, and the node can sit above a dipping l, so a low-side well still rises up to 0.2 V above l for about 0.2 ns. A stage 6 node dips 0.56 V under l before the other node has risen, and its well lags by about 0.24 V.
+
+## 100 MHz pump
+
+The 100 MHz stage drops the low-side selects and ties each low-side well to l, so a falling node's dip under l shows directly as forward bias (see pump-edge-dip). The high-side wells are described in pump-gate-well-lag.
