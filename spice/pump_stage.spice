@@ -1,10 +1,10 @@
 .subckt pump_stage h l a b ga gb pa pb qa qb rail vss
 
 * pumping capacitors
-XCa a pa sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF sets 10 kohm over six stages at 100 MHz
-XCb b pb sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF sets 10 kohm over six stages at 100 MHz
-Cpa pa vss 240f $ bottom plate
-Cpb pb vss 240f $ bottom plate
+XCa a pa sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, 11.5 kohm over six stages at 100 MHz and supply current under 4 mA
+XCb b pb sky130_fd_pr__cap_mim_m3_1 w=36 l=36 $ 2.6 pF, 11.5 kohm over six stages at 100 MHz and supply current under 4 mA
+Cpa pa vss 208f $ bottom plate
+Cpb pb vss 208f $ bottom plate
 Ca a vss 20f $ wire
 Cb b vss 20f $ wire
 

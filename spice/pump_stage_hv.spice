@@ -3,14 +3,14 @@
 * pumping capacitors
 * Each capacitor is a series pair, because a disable holds up to VDD plus six stage steps
 * across it. The middle plates float, so a deck solving an operating point needs rshunt.
-XCa1 a ma sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pF, pair makes 3 pF
-XCa2 ma pa sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pF, pair makes 3 pF
-XCb1 b mb sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pF, pair makes 3 pF
-XCb2 mb pb sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 $ 6 pF, pair makes 3 pF
-Cma ma vss 480f $ bottom plate of the upper capacitor
-Cmb mb vss 480f $ bottom plate of the upper capacitor
-Cpa pa vss 480f $ bottom plate
-Cpb pb vss 480f $ bottom plate
+XCa1 a ma sky130_fd_pr__cap_mim_m3_1 w=51 l=51 $ 5.2 pF, pair makes 2.6 pF
+XCa2 ma pa sky130_fd_pr__cap_mim_m3_1 w=51 l=51 $ 5.2 pF, pair makes 2.6 pF
+XCb1 b mb sky130_fd_pr__cap_mim_m3_1 w=51 l=51 $ 5.2 pF, pair makes 2.6 pF
+XCb2 mb pb sky130_fd_pr__cap_mim_m3_1 w=51 l=51 $ 5.2 pF, pair makes 2.6 pF
+Cma ma vss 416f $ bottom plate of the upper capacitor
+Cmb mb vss 416f $ bottom plate of the upper capacitor
+Cpa pa vss 416f $ bottom plate
+Cpb pb vss 416f $ bottom plate
 Ca a vss 20f $ wire
 Cb b vss 20f $ wire
 
