@@ -61,7 +61,7 @@ def pump_estimate(process, vdd):
 
     Scaled from the pump's block deck at each process. A wrong estimate costs settling time, never a figure.
     """
-    coupling, resistance = {"tt": (0.87, 8.5e3), "ss": (0.87, 17.5e3), "ff": (0.86, 7.5e3)}.get(process, (0.87, 8.5e3))
+    coupling, resistance = {"tt": (0.80, 8.1e3), "ss": (0.75, 8e3), "ff": (0.86, 8e3)}.get(process, (0.80, 8.1e3))
     return 6 * vdd * coupling, resistance
 
 
