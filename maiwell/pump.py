@@ -2,7 +2,8 @@
 
 With the loop closed the load is raised until tap_pad reads 0.1 V, which shows that the pump has left
 regulation. The load is then held, test_open rises, and after one window the load steps up by a quarter. Both
-points are read over the last 0.4 us of their windows. Run as `python3 -m maiwell.pump`.
+points are read over the last 0.4 us of their windows, and ratings are judged from 0.2 us. Run as
+`python3 -m maiwell.pump`.
 """
 
 import sys
@@ -33,10 +34,8 @@ bload 0 vneg i = v(ramp) * v(scale)
 
 
 def pump(setting):
-    supply = sim.corner_supply(setting.corner)
-    if supply is not None and abs(supply - setting.vdd) > 1e-6:
+    if sim.tester_point(setting):
         setting.cells.read_text()
-        setting.header.read_text()
         print(f"note: {setting.corner} at {setting.vdd:g} V is the tester's point; the tester procedure is not written, so nothing is simulated")
         return
     voc, resistance = sim.pump_estimate(setting.process, setting.vdd)
@@ -61,7 +60,7 @@ def pump(setting):
     loads = [load, STEP * load]
     levels = [measure.average(time, vneg, end - READ, end) for end in (OPENED + WINDOW, stop)]
     voc_fit, rout = measure.thevenin((loads[0], levels[0]), (loads[1], levels[1]))
-    forward, stress = ratings.measure(netlist.flatten(deck), waves)
+    forward, stress = ratings.measure(netlist.flatten(deck), waves, sim.SETTLE)
     print(f"load_search = {load * 1e6:.5g}")
     print(f"tap_search = {float(waves['tap_pad'][crossed[0]]):.4g}")
     print(f"vout_loads = {levels[0]:.5g}")

@@ -1,7 +1,8 @@
 """Regulation bench: the whole circuit on transistors at 0 and 100 uA on 2 nF.
 
 A pump fit gives the equivalent for the DC start and the pump's start state; each load then runs 2 us with the
-pump on transistors, read over the last 0.5 us. Run by the sign-off as `python3 -m maiwell.regulation`.
+pump on transistors, read over the last 0.5 us, with ratings judged from 0.2 us. Run by the sign-off as
+`python3 -m maiwell.regulation`.
 """
 
 import sys
@@ -37,7 +38,7 @@ def regulation(setting):
         outputs.append(measure.average(time, vneg, RUN - READ, RUN))
         slopes.append(measure.slope(time, vneg, RUN - READ, RUN) * 1e-3)
         lowest.append(float(np.min(vneg)))
-        forward, stress = ratings.measure(netlist.flatten(deck), waves)
+        forward, stress = ratings.measure(netlist.flatten(deck), waves, sim.SETTLE)
         forwards.append(forward)
         stresses.append(stress)
         if load:

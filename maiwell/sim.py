@@ -8,7 +8,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches/include/fixture.spice"
 PARENTS = ["spice/pump.spice", "spice/core.spice", "spice/maiwell.spice"]
 PERIOD = 10e-9
+# a transient that starts from a fit's end state or from estimated pump levels settles within this; the ratings
+# are judged after it, since the first nanoseconds show the start state's errors and not the circuit
+SETTLE = 0.2e-6
 # share of a ladder segment between h and the node that the disable switch shorts to l
 LADDER_TAP = 0.01
 # a high-side well starts further under h than its gate, so that it starts below the gate
@@ -47,13 +49,16 @@ class Setting:
             raise BenchError(f"the sign-off's settings are missing or garbled: {error}") from None
 
 
-def corner_supply(corner, limits=ROOT / "signoff/maiwell.limits.toml"):
-    """The supply of a named corner of the specification, or None for a corner it does not name."""
+def tester_point(setting):
+    """Whether the run is one of the tester's points, which the sign-off names in the header's first line
+    ("* tt vdd=1.8") because the tester's row moves the supply of every corner to 1.80 V."""
     try:
-        table = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"can't read the corners of {limits}: {error}") from None
-    return next((float(entry["vdd"]) for entry in table.get("corner", []) if entry.get("name") == corner), None)
+        first = setting.header.read_text().split("\n", 1)[0]
+    except OSError as error:
+        raise BenchError(f"can't read the header: {error}") from None
+    if not first.startswith("* "):
+        raise BenchError(f"the header's first line does not name the run: {first!r}")
+    return "vdd=" in first
 
 
 def pump_estimate(process, vdd):

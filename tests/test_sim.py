@@ -45,16 +45,21 @@ def test_sources_swaps_the_top_cell():
             sim.FIXTURE = original
 
 
-def test_corner_supply_reads_the_specification(tmp_path):
-    assert sim.corner_supply("ss_cold") == pytest.approx(1.62)
-    assert sim.corner_supply("ff_hot") == pytest.approx(1.98)
-    assert sim.corner_supply("nokit_cold") is None
+
+def point(tmp_path, first_line):
+    header = tmp_path / "header.spice"
+    header.write_text(first_line + "\n.temp 27\n")
+    return SimpleNamespace(header=header)
 
 
-def test_corner_supply_of_a_garbled_file_fails(tmp_path):
-    garbled = tmp_path / "limits.toml"
-    garbled.write_text("[[corner]\nname = ")
+def test_tester_point_from_the_header(tmp_path):
+    assert sim.tester_point(point(tmp_path, "* ss_cold vdd=1.8"))
+    assert not sim.tester_point(point(tmp_path, "* ss_cold"))
+    assert not sim.tester_point(point(tmp_path, "* tt sample 3"))
+
+
+def test_tester_point_of_a_garbled_or_missing_header_fails(tmp_path):
     with pytest.raises(sim.BenchError):
-        sim.corner_supply("tt", garbled)
+        sim.tester_point(point(tmp_path, ".lib sky130.lib.spice tt"))
     with pytest.raises(sim.BenchError):
-        sim.corner_supply("tt", tmp_path / "missing.toml")
+        sim.tester_point(SimpleNamespace(header=tmp_path / "missing.spice"))
