@@ -1,18 +1,19 @@
 # Maiwell
 
 Maiwell is a regulated negative bias generator for the p-well of a depleted monolithic pixel sensor on
-SKY130. A six-stage charge pump of cross-coupled charge-transfer switches is sized for about -10 V open circuit
-from the 1.8 V core supply, and a shunt regulator burns the excess so that the sensor p-well sits at
--6.0 V, untrimmed, for sensor loads of 0 to 100 uA on 2 nF. Test pins let a wafer tester open the loop and
-read the divider tap, so that every pump can be screened.
+SKY130. A six-stage charge pump of cross-coupled charge-transfer switches runs at 100 MHz, half the rate of
+the 200 MHz input clock, and gives about -9 to -10 V open circuit from the 1.8 V core supply. A shunt
+regulator burns the excess so that the sensor p-well sits at -6.0 V, untrimmed, for sensor loads of 0 to
+100 uA on 2 nF. Test pins let a wafer tester open the loop and read the divider tap, so that every pump can
+be screened.
 
 ```
- ck1,ck2 --> clkdrv --pa,pb,qa,qb--> pump (6 stages, pump_reset each) --+---> vneg (2 nF sensor)
-   en ------^                                                           |
-                                                                        +-- shunt <-- ota <-- tap
- vref --[R1 = 2 units]-- tap --[R2 = 12 units]-- vneg   (divider)       +-- clamp <-- en low
+ ck1,ck2 --> clkdrv (divide by 2) --pa,pb,qa,qb--> pump (6 stages, pump_reset each) --+---> vneg (2 nF sensor)
+   en ------^                                                                          |
+                                                                                       +-- shunt <-- ota <-- tap
+ vref --[R1 = 2 units]-- tap --[R2 = 12 units, feed-forward C]-- vneg   (divider)      +-- clamp <-- en low
                           |
-                          +-- tapsw --> tap_pad   (test_tap)       test_open --> shunt off
+                          +-- tapsw --> tap_pad   (test_tap)                      test_open --> shunt off
 ```
 
 ## Ports
@@ -21,13 +22,27 @@ read the divider tap, so that every pump can be screened.
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V core supply |
 | vss | ground | 0 V, substrate and every deep n-well |
-| ck1, ck2 | input | complementary 200 MHz clock |
+| ck1, ck2 | input | complementary 200 MHz clock; the pump runs at half this rate |
 | vref | input | 1.0 V reference, 100 ohm source or less |
 | en | input | high: pump runs and the loop regulates; low: clocks at rest, pump nodes and vneg at ground |
 | test_open | input | high: shunt held off, loop open |
 | test_tap | input | high: divider tap connected to tap_pad |
 | tap_pad | analog output | test pad, sees the tap through a transmission gate |
 | vneg | analog output | -6.0 V to the sensor p-well |
+
+## Blocks
+
+| Block | Design |
+|---|---|
+| clkdrv | input inverters, a transmission-gate toggle flip-flop held in reset while en is low, a NAND non-overlap core with RC waits, inverter chains; pa and pb at 100 MHz with about 1.2 to 1.7 ns edges, qa and qb boost pulses of 2.2 to 2.5 ns inside the main phase |
+| pump_stage, pump_stage_hv | 2.6 pF per side (a 5.2 pF MIM pair per side from stage 3 on), low-threshold cross-coupled low pair with its well at l, boosted high switch with a diode helper, gate precharged from the node and to h, 5 V gate reset gated by the opposite node, high-side well selects, disable ties gated by the reset rail |
+| pump_reset | ladder segment of 5 kohm and 475 kohm with a 5 V switch across the larger part while en is low, local reset rail, order diode from l to h |
+| pump | six stages, six reset blocks and 3 pF reservoirs on l1 to l5 |
+| ota | PMOS-input two-stage Miller OTA, 2 uA tail, nulling resistor, windup clamp |
+| divider | 14 res_high_po units with dummies, a MIM pair across the lower leg |
+| shunt | current-limited 5 V driver into a gate resistor to vneg, 5 V shunt in its own p-well, test_open switch, en-gated gate hold |
+| clamp | soft clamp and main clamp lifting vneg with a time constant of 1.1 to 1.3 us when en falls |
+| tapsw | transmission gate from the tap to tap_pad |
 
 ## Results
 
@@ -97,6 +112,11 @@ set most of the wall time.
 Simulate the regulated output at the typical corner (schematic) and plot vneg to `build/vneg_tt.png`:
 
     make sim
+
+Run the block decks at the sign-off's three corners, or at the four crossings of doc/notes/crossings.md:
+
+    make blocks
+    make crossings
 
 Run the tests of the measurement code and the whole sign-off, as CI does:
 
