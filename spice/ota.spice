@@ -9,17 +9,22 @@ XM3 bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 * input pair, body at the common source
 XM4 tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA tail, first unit
 XM17 tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
-XM5 left inp tail tail sky130_fd_pr__pfet_01v8 w=40 l=4 nf=8 ad=5.8 as=6.53 pd=46.32 ps=52.1 $ 160 um2 for offset, weak inversion
-XM6 right inn tail tail sky130_fd_pr__pfet_01v8 w=40 l=4 nf=8 ad=5.8 as=6.53 pd=46.32 ps=52.1 $ matches XM5
+XM5 left inp source_left tail sky130_fd_pr__pfet_01v8 w=40 l=4 nf=8 ad=5.8 as=6.53 pd=46.32 ps=52.1 $ 160 um2 for offset, weak inversion
+XM6 right inn source_right tail sky130_fd_pr__pfet_01v8 w=40 l=4 nf=8 ad=5.8 as=6.53 pd=46.32 ps=52.1 $ matches XM5
+* The degeneration halves the pair's transconductance, so the output side can run at a fifth of the pair
+* current at the same crossover. The output then slews twice as fast from its windup clamp, which holds
+* vneg above -0.7 V when vref is absent at start-up.
+XR4 tail source_left vss sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm, about 1/gm of the pair
+XR5 tail source_right vss sky130_fd_pr__res_high_po w=0.35 l=43 $ matches XR4
 
-* loads with tenfold current division
-* the output side runs at a tenth of the pair current, so the stage transconductance is gm1/10 and the Miller capacitor stays on chip
+* loads with fivefold current division
+* the output side runs at a fifth of the pair current, so the stage transconductance is gm1/5 and the Miller capacitor stays on chip
 XM7 left left vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ ten units, strong inversion for matching
 XM8 right right vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ matches XM7
-XM9 mirror left vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 40 um2
-XM10 first right vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 40 um2
-XM11 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.1 uA on 80 um2
-XM12 first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM11
+XM9 mirror left vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 80 um2
+XM10 first right vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 80 um2
+XM11 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.2 uA on 160 um2
+XM12 first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM11
 
 * second stage
 XM13 out first vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ XM8 density at 1 uA, small gate for the pole at first
