@@ -73,7 +73,7 @@ the whole CI run of commit d240f5f unless a block deck is named. A second review
      - vref late or absent: the shunt at its budgeted 800 uA can't sink the ff_hot pump, vneg settles near -5.3 V and the tap near -0.76 V, forward-biasing the tapsw junction.
      - serious
      - The shunt at its driver limit sinks the whole ff_hot pump current with vneg above -0.7 V.
-     - Own row vref_absent (vneg above -0.7 V) and the enable bench's second run. Not covered in CI yet, as the deck stalls. The core block deck with the pump as an 11.9 V, 7.2 kohm equivalent gives -0.52 V at ff_hot, and the shunt sinks 1.68 mA at -0.7 V.
+     - Own row vref_absent (vneg above -0.7 V), the enable bench's second run: -0.47 V at tt and -0.49 V at ss_cold (sim, commit of the ota's degeneration). The ota first slewed too slowly from its windup clamp and vneg reached -0.78 V at tt (core-vref-absent-slew).
    * - R2
      - Safe tester loads depend on the pump resistance under test: a fixed load pair sends a fast part to -7.1 V.
      - moderate
@@ -84,3 +84,57 @@ the whole CI run of commit d240f5f unless a block deck is named. A second review
      - moderate
      - The stability bench also runs with test_tap high and the tester's 5 pF on tap_pad.
      - stability bench, third pm value. Missed at ff_hot: 43.5 degrees (57.4 at tt). A feed-forward capacitor across the divider's lower leg gave 63 degrees in block decks, but it worsened a shunt junction on release and is not in this revision.
+
+Revision to a 100 MHz pump
+--------------------------
+
+The first cut failed at ss_cold and on device stress, and the plan was revised: the pump at half the input
+rate, a 5 V gate reset gated by the opposite node, a high side that conducts from the rising edge, wells that
+follow both ways and a ladder stiff while disabled. One reviewer who had no part in the revision worked the
+cases below. Figures are schematic. A run named "CI" is the whole CI run recorded in the README; "sim" is
+`signoff sim` of one bench at one corner on the commit named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A 1 Mohm resistor in series with tap_pad, to hide the tester's 5 pF from the loop, puts the reading behind 5.5 us, so a 3 us load step reads about 58% low.
+     - serious
+     - No series resistor. A feed-forward capacitor pair across the divider's lower leg, with the shunt's replica junction held reverse-biased by an en-gated hold when en falls.
+     - phase_margin, tester case: 63.6 deg at ff_hot, 68.2 at tt, 74.9 at ss_cold (CI). The pad settles to within 0.28% of its final value 3 us after a step (tapsw_tb, three corners). tester_rout waits for the tester procedure (signoff/pending).
+   * - 13
+     - Disabling with a 300 kohm ladder while the clamp lifts vneg in 0.2 us leaves vneg 2.0 V above l5.
+     - serious
+     - The clamp lifts vneg through a slow soft path and a main device behind 1 Mohm and 0.5 pF, a time constant of 1.1 to 1.3 us after a 0.5 us delay (core_disable_tb). The disabled ladder was made stiffer still, about 7 kohm a segment, because 300 kohm let vneg pass l5 by 0.25 V.
+     - disabled row met at every corner, within 5.3 mV (CI). vneg stays under l5 in pump_disable_tb at tt and ff_hot and passes it by 0.12 V at ss_cold. forward_disabled and stress_disabled are missed (signoff/pending).
+   * - 14
+     - Stage 3's single MIM holds 4.98 to 5.2 V when en falls at ff_hot.
+     - serious
+     - Series MIM pairs from stage 3 on, and on the l-node reservoirs of l3 to l5.
+     - stress_disabled: the worst pairs in the disabled runs are thin devices of the pump and clock driver, not capacitors (CI).
+   * - 15
+     - A well tie gated by the opposite node stays on while its node starts to rise and drags the well 0.19 V above l.
+     - serious
+     - Low-side wells tied to l, with the dip under l kept small by 3 pF reservoirs on every internal l node. Each high-side well tied to its node by a 5 V select gated by the opposite node, helped by a low-threshold select gated by h, and held under its boosted gate by a select from the gate.
+     - forward_regulation and forward_pump, missed (signoff/pending): the falling node of stage 6 dips 0.15 to 0.29 V under the stiff output in pump_tb, and the high side sits 0.10 to 0.15 V forward. Attempts are recorded in pump-well-select, pump-gate-well-lag and pump-edge-dip.
+   * - 16
+     - Once en is high the 3 Mohm ladder cannot stop l2 rising above l1 during start-up.
+     - moderate
+     - A low-threshold 20 um diode from l to h in every stage.
+     - enable bench, all corners (CI). l still rises up to 0.56 V over h at the first edges (pump_enable_tb, tt), and no stage loses its order: the regulation runs at every corner hold -5.98 to -5.99 V.
+   * - 17
+     - Start-up budget: 9.0 V and 16 kohm give 64 us at ss_cold; 8.7 V fails the 100 us row above 18 kohm.
+     - moderate
+     - Gate precharged to h through a device gated by the node, which lifted the slow corner from about 140 uA to about 270 uA at -6.0 V (pump_tb, 3 pF sides).
+     - pump_rout 25.2 kohm at ss_cold (sim, commit 7112233), just over the 25 kohm row, because the searched loads sit where the pump's current saturates (-4.3 and -2.2 V). The start-up row waits for the model.
+   * - 18
+     - Simulation cost: the clock driver still switches at 200 MHz, so a whole-circuit microsecond costs about 75 CPU-s rather than 50.
+     - moderate
+     - Pump at 100 MHz, well diodes at a token area of 1e-6 (the kit model's series resistance had stalled and slowed every deck), KLU, ratings and figures from short windows.
+     - CPU table in the README.
