@@ -73,7 +73,7 @@ the whole CI run of commit d240f5f unless a block deck is named. A second review
      - vref late or absent: the shunt at its budgeted 800 uA can't sink the ff_hot pump, vneg settles near -5.3 V and the tap near -0.76 V, forward-biasing the tapsw junction.
      - serious
      - The shunt at its driver limit sinks the whole ff_hot pump current with vneg above -0.7 V.
-     - Own row vref_absent (vneg above -0.7 V), the enable bench's second run: -0.47 V at tt and -0.49 V at ss_cold (sim, commit of the ota's degeneration). The ota first slewed too slowly from its windup clamp and vneg reached -0.78 V at tt (core-vref-absent-slew).
+     - Own row vref_absent (vneg above -0.7 V), the enable bench's second run: -0.47 V at tt and -0.49 V at ss_cold (sim, commit 73915ab). The ota first slewed too slowly from its windup clamp and vneg reached -0.78 V at tt (core-vref-absent-slew).
    * - R2
      - Safe tester loads depend on the pump resistance under test: a fixed load pair sends a fast part to -7.1 V.
      - moderate
