@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below gives the
 failing case, its severity, the fix taken into the plan and the run that covers it. Figures are schematic and come from
-the whole CI run of commit d240f5f unless a block deck is named. A second review of the plan added cases R1 to R3.
+the whole CI run of commit d240f5f, the first cut, unless a block deck is named. A second review of the plan added
+cases R1 to R3. The revision's own findings and figures follow in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -91,8 +92,8 @@ Revision to a 100 MHz pump
 The first cut failed at ss_cold and on device stress, and the plan was revised: the pump at half the input
 rate, a 5 V gate reset gated by the opposite node, a high side that conducts from the rising edge, wells that
 follow both ways and a ladder stiff while disabled. One reviewer who had no part in the revision worked the
-cases below. Figures are schematic. A run named "CI" is the whole CI run recorded in the README; "sim" is
-`signoff sim` of one bench at one corner on the commit named.
+cases below. Figures are schematic. A run named "CI" is the whole CI run of commit cb345af recorded in the
+README; "sim" is `signoff sim` of one bench at one corner on the commit named.
 
 .. list-table::
    :header-rows: 1
@@ -107,17 +108,17 @@ cases below. Figures are schematic. A run named "CI" is the whole CI run recorde
      - A 1 Mohm resistor in series with tap_pad, to hide the tester's 5 pF from the loop, puts the reading behind 5.5 us, so a 3 us load step reads about 58% low.
      - serious
      - No series resistor. A feed-forward capacitor pair across the divider's lower leg, with the shunt's replica junction held reverse-biased by an en-gated hold when en falls.
-     - phase_margin, tester case: 63.6 deg at ff_hot, 68.2 at tt, 74.9 at ss_cold (CI). The pad settles to within 0.28% of its final value 3 us after a step (tapsw_tb, three corners). tester_rout waits for the tester procedure (signoff/pending).
+     - phase_margin, tester case: 60.2 deg at ff_hot, 63.8 at tt, 69.7 at ss_cold (CI). The pad settles to within 0.28% of its final value 3 us after a step (tapsw_tb, three corners). tester_rout waits for the tester procedure (signoff/pending).
    * - 13
      - Disabling with a 300 kohm ladder while the clamp lifts vneg in 0.2 us leaves vneg 2.0 V above l5.
      - serious
      - The clamp lifts vneg through a slow soft path and a main device behind 1 Mohm and 0.5 pF, a time constant of 1.1 to 1.3 us after a 0.5 us delay (core_disable_tb). The disabled ladder was made stiffer still, about 7 kohm a segment, because 300 kohm let vneg pass l5 by 0.25 V.
-     - disabled row met at every corner, within 5.3 mV (CI). vneg stays under l5 in pump_disable_tb at tt and ff_hot and passes it by 0.12 V at ss_cold. forward_disabled and stress_disabled are missed (signoff/pending).
+     - disabled row met at every corner, within 5.2 mV (CI). vneg stays under l5 in pump_disable_tb at tt and ff_hot and passes it by 0.12 V at ss_cold. forward_disabled and stress_disabled are missed (signoff/pending).
    * - 14
      - Stage 3's single MIM holds 4.98 to 5.2 V when en falls at ff_hot.
      - serious
      - Series MIM pairs from stage 3 on, and on the l-node reservoirs of l3 to l5.
-     - stress_disabled: the worst pairs in the disabled runs are thin devices of the pump and clock driver, not capacitors (CI).
+     - stress_disabled: the worst pair in every disabled run is the boost output pfet of the clock driver, not a capacitor (CI).
    * - 15
      - A well tie gated by the opposite node stays on while its node starts to rise and drags the well 0.19 V above l.
      - serious
@@ -127,14 +128,14 @@ cases below. Figures are schematic. A run named "CI" is the whole CI run recorde
      - Once en is high the 3 Mohm ladder cannot stop l2 rising above l1 during start-up.
      - moderate
      - A low-threshold 20 um diode from l to h in every stage.
-     - enable bench, all corners (CI). l still rises up to 0.56 V over h at the first edges (pump_enable_tb, tt), and no stage loses its order: the regulation runs at every corner hold -5.98 to -5.99 V.
+     - enable bench, all corners (CI). l still rises up to 0.56 V over h at the first edges (pump_enable_tb, tt), and no stage loses its order: the regulation runs at every corner hold -5.970 to -6.005 V (CI).
    * - 17
      - Start-up budget: 9.0 V and 16 kohm give 64 us at ss_cold; 8.7 V fails the 100 us row above 18 kohm.
      - moderate
      - Gate precharged to h through a device gated by the node, which lifted the slow corner from about 140 uA to about 270 uA at -6.0 V (pump_tb, 3 pF sides).
-     - pump_rout 25.2 kohm at ss_cold (sim, commit 7112233), just over the 25 kohm row, because the searched loads sit where the pump's current saturates (-4.3 and -2.2 V). The start-up row waits for the model.
+     - pump_rout 25.1 kohm at ss_cold (CI), just over the 25 kohm row, because the searched loads sit where the pump's current saturates (-4.34 and -2.27 V). The start-up row waits for the model.
    * - 18
      - Simulation cost: the clock driver still switches at 200 MHz, so a whole-circuit microsecond costs about 75 CPU-s rather than 50.
      - moderate
      - Pump at 100 MHz, well diodes at a token area of 1e-6 (the kit model's series resistance had stalled and slowed every deck), KLU, ratings and figures from short windows.
-     - CPU table in the README.
+     - 67.8 CPU-s per whole-circuit microsecond at tt; the whole CI run took 104 CPU-minutes and 23 minutes on 8 cores (README cost table).

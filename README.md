@@ -46,66 +46,67 @@ be screened.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit d240f5f (the
-design of this revision; later commits changed documents, the pending list and the sign-off's time
-limits only). All are
-schematic simulations with the whole circuit on transistors: no block is drawn or extracted yet, and
-the model does not exist yet. Rows marked pending stand in `signoff/pending` with their reasons.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit cb345af (later commits
+changed documents, the pending list and the sign-off's time limits only). All are schematic simulations
+with the whole circuit on transistors: no block is drawn or extracted yet, and the model does not exist
+yet. Two values in a cell are the two loads (0 and 100 uA) or the two runs of a deck. Rows marked pending
+stand in `signoff/pending` with their reasons, and doc/notes records their causes and the variants run.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| vout_typical, vout (V) | -6.15 to -5.85 | -6.013, -6.014 | not measured | -6.018, -6.020 | met at tt; pending |
-| vout_mismatch, 5 samples (V) | -6.15 to -5.85 | -6.043 to -6.000 | | | met |
-| load_regulation (mV) | 40 | 1.5 | not measured | 2.0 | pending |
-| residual_slope (mV/us) | stretch | -7.0, -9.2 | not measured | -0.8, -4.0 | printed |
-| supply_current (mA) | 4 | 3.43 | | | met |
-| phase_margin (deg), 0 uA / 100 uA / tester | 45 | 70.9 / 74.6 / 57.4 | not measured | 62.0 / 64.5 / 43.5 | pending |
-| disabled (mV), 100 uA in / out | +-20 | -5.7 / -1.0 | not measured | -3.1 / -7.9 | pending |
-| pump_rout (kohm) | 25 | | 57.6 | | pending |
-| floor_regulation (V) | -6.5 | -6.016 | not measured | -6.021 | pending |
-| floor_pump (V) | -6.5 | -4.89 | -7.83 | -7.53 | pending |
-| forward, regulation (V) | 0.1 | 0.81 | not measured | 0.81 | pending |
-| forward, pump (V) | 0.1 | 0.83 | 0.70 | 0.81 | pending |
-| stress, regulation (share of rating) | 1.0 | 1.92 | not measured | 1.88 | pending |
-| stress, pump | 1.0 | 1.90 | 1.93 | 1.88 | pending |
-| forward and stress, enabling | 0.1, 1.0 | not measured | not measured | not measured | pending |
+| vout_typical, vout (V) | -6.15 to -5.85 | -5.992 / -5.992 | -6.005 / -6.003 | -5.971 / -5.970 | met |
+| vout_mismatch, 5 samples at tt (V) | -6.15 to -5.85 | -6.010 to -5.981 |  |  | met |
+| load_regulation (mV) | 40 | 0.51 | 1.76 | 0.60 | met |
+| residual_slope (mV/us) | stretch | -0.05 / -0.13 | 0.78 / 1.41 | 0.08 / 0.21 | printed |
+| supply_current (mA) | 4 | 3.969 |  |  | met |
+| phase_margin, 0 uA / 100 uA / tester (deg) | 45 | 78.7 / 81.5 / 63.8 | 79.2 / 79.4 / 69.7 | 79.0 / 81.1 / 60.2 | met |
+| disabled, 100 uA in / out (mV) | +-20 | 4.1 / -2.6 | 4.0 / -2.8 | 5.2 / -2.7 | met |
+| pump_rout (kohm) | 25 |  | 25.1 |  | pending |
+| floor_regulation (V) | -6.5 | -5.993 | -6.008 | -5.973 | met |
+| floor_pump (V) | -6.5 | -4.43 | -4.43 | -4.76 | met |
+| vref_absent (V) | -0.7 | -0.47 | -0.49 | -0.20 | met |
+| forward, regulation (V) | 0.1 | 0.45 | 0.33 | 0.56 | pending |
+| forward, pump (V) | 0.1 | 0.88 | 0.88 | 0.81 | pending |
+| forward, disabled (V) | 0.1 | 0.51 | 0.32 | 0.61 | pending |
+| forward, enable (V) | 0.1 | 0.97 | 0.99 | 0.96 | pending |
+| stress, regulation (share of rating) | 1.0 | 1.05 | 0.91 | 1.16 | pending |
+| stress, pump | 1.0 | 1.05 | 0.93 | 1.16 | pending |
+| stress, disabled | 1.0 | 1.05 | 0.92 | 1.16 | pending |
+| stress, enable | 1.0 | 0.97 / 0.97 | 0.87 / 0.87 | 1.07 | pending |
 | tester_rout, startup, model_agreement, floor_startup | | | | | pending: no tester or model yet |
 
-The pump bench also printed its Thevenin voltage and output resistance from two loads with the loop
-opened: 14.9 V and 23.9 kohm at tt, 17.6 V and 57.6 kohm at ss_cold, 13.1 V and 12.1 kohm at ff_hot. The
-first-cut pump's characteristic is not a straight line, so these two-point figures depend on the loads.
-The enable deck stalls its time step in the first 12 ns at tt and ss_cold (doc/notes), and its ff_hot run
-was ended by hand, so no enabling figure is signed. The figures "not measured" at ss_cold are runs that the sign-off stopped at their
-time limits while the first-cut pump ran away.
+The pump bench searched 472, 330 and 606 uA at tt, ss_cold and ff_hot. Both of its points lie where the
+pump's current saturates (-4.34 and -2.27 V at ss_cold), so pump_rout there reads 25.1 kohm against 25.
+Forward bias is set by the falling nodes of stage 6 dipping under the stiff output, and stress by the boost
+phases, which the pump's boost capacitors pull under vss (doc/notes/clkdrv-boost-undershoot.md). The
+planted fault (an order device drawn from h to l) took the typical output to -4.27 and -4.13 V and was caught.
 
 ![vneg at tt](doc/plots/vneg_tt.png)
 
-The plot shows vneg over the two regulation transients at tt, drawn by `python3 -m maiwell.plot` from the
-regulation bench's tt run above (schematic). `make sim` draws the same plot from a fresh run.
+The plot shows vneg over the two regulation transients at tt of the CI run above, drawn by
+`python3 -m maiwell.plot` from the bench's saved traces (schematic). The band is the pump's ripple of about
+0.5 mV on 2 nF. `make sim` draws the same plot from a fresh run.
 
 ## Simulation cost
 
-The architecture budgets 50 CPU seconds per simulated microsecond for a whole-circuit transient and
-30 minutes of CI on 8 cores. Both are missed. The table gives wall time per simulated microsecond of
-each ngspice run at tt in the run above, where 8 runs shared 8 cores with up to three other simulations,
-so it overstates CPU time by up to about a third. A lightly loaded regulation run at tt on the same
-design (6 runs on 8 cores) took about 100 s per simulated microsecond.
+A whole-circuit microsecond cost 67.8 CPU-s at tt: the 100 uA regulation transient of commit 7112233, cut to
+1 us, with one other simulation on the 8 cores. The budget is 75. The table gives the ngspice CPU time of each
+bench's runs in the CI run above.
 
-| Bench | Run at tt | Simulated (us) | Wall (s) | s per us |
+| Bench | Runs | Simulated per run (us) | CPU per run (min) | CPU in all (min) |
 |---|---|---|---|---|
-| regulation | pump fit | 3.0 | 840 | 280 |
-| regulation | 0 uA transient | 2.0 | 417 | 209 |
-| regulation | 100 uA transient | 2.0 | 442 | 221 |
-| stability | pump fit | 3.0 | 453 | 151 |
-| disabled | whole deck | 5.5 | 558 | 101 |
-| pump | whole deck | 6.2 | 1036 | 167 |
+| regulation | 3 corners, 5 samples | 2 fit, 2 x 2 on transistors | 5.5 to 6.3 | 49.2 |
+| stability | 3 corners | 2 fit, then AC | 1.6 to 1.8 | 5.2 |
+| disabled | 3 corners | 4.9 | 2.3 to 2.5 | 7.2 |
+| enable | 3 corners | 2 and 3 | 3.1 to 3.2 | 9.5 |
+| pump | 3 corners (the tester's three 1.80 V points simulate nothing yet) | 8.4 | 8.7 to 9.3 | 27.0 |
+| fault, regulation at tt | 1 | 6 | 6.2 | 6.2 |
+| all | | | | 104.3 |
 
-The whole of `.ci/run` on commit d240f5f took 68 minutes on this machine (8 cores, shared with up to
-three other simulations), and its enable run at ff_hot was ended by hand after 22 minutes. On commit
-ded2bbc, with the same design and shorter time limits for the stability, disabled and enable benches, it
-took 43 minutes with nothing else running, gave the same figures and ended SIGNOFF OPEN. The ss_cold
-runs end at the sign-off's time limits because the first-cut pump runs away there, and those limits
-set most of the wall time.
+The whole of `.ci/run` took 23.2 minutes on this machine's 8 cores, with nothing else running. An earlier
+run of the same benches, which shared the cores with three other simulations for part of its time, took
+28.9 minutes and 143.7 CPU-minutes, and its longest runs (regulation 10.4, pump 10.7 CPU-minutes) set the
+sign-off's time limits at twice those.
 
 ## Use
 

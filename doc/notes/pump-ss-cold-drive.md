@@ -17,3 +17,21 @@ A standard-threshold device from h to the gate, gated by the pumping node, now b
 ## Present state
 
 The output resistance target is met at ss_cold. The Thevenin voltage is not, and at 7.3 to 7.7 V it is further from 9.0 V than the 8.5 V fitted before, although the current at -6.0 V has risen from about 140 uA to about 270 uA. The fitted figure is from two 1 us runs and should be repeated with the pump bench's own load search.
+
+## Trials on the first 100 MHz stage
+
+Before the gate precharge to h, three variants of the first-round stage were run once at ss_cold with 130 uA
+(pump_tb copies, ideal phases with a 2.0 ns boost, 1.5 us from -6.0 V, schematic). The stage as it was gave
+-6.17 V. A 2 um diode-connected precharge from the node to the gate gave -7.01 V (-6.41 V at 200 uA), but at
+ff_hot with 700 uA the output collapsed from -5.00 to -2.34 V, because the gate then starts the falling edge
+at h and the switch conducts back into the falling node until the opposite node resets it. Doubling the
+boost capacitors gave -6.89 V at ss_cold and cost 0.09 V at tt with 400 uA and 0.05 V at ff_hot with 700 uA.
+Both together gave -6.94 V. None was kept, since the precharge to h above does the same without the reverse
+conduction.
+
+## Pump bench
+
+With 2.6 pF sides (pump-supply-current) the pump bench at ss_cold searched 331 uA and read -4.33 V there and
+-2.25 V at 414 uA with the loop open, 25.2 kohm against the 25 kohm row (`signoff sim`, commit 7112233). Both
+points lie where the pump's current saturates, well above the 130 uA that regulation at ss_cold needs, and
+the two-point slope there is steeper than the slope near -6 V.
