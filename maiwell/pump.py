@@ -35,6 +35,7 @@ bload 0 vneg i = v(ramp) * v(scale)
 
 def pump(setting):
     if sim.tester_point(setting):
+        # the sign-off refuses a command that never reads its netlist
         setting.cells.read_text()
         print(f"note: {setting.corner} at {setting.vdd:g} V is the tester's point; the tester procedure is not written, so nothing is simulated")
         return
@@ -68,10 +69,7 @@ def pump(setting):
     print(f"rout = {rout / 1e3:.5g}")
     print(f"vth = {voc_fit:.5g}")
     print(f"vout_min = {float(np.min(vneg[time >= OPENED])):.6g}")
-    print(f"forward = {forward.value:.4g}")
-    print(f"stress = {stress.value:.4g}")
-    print(f"worst forward at {forward.where}, {forward.time * 1e6:.4g} us")
-    print(f"worst stress at {stress.where}, {stress.time * 1e6:.4g} us")
+    print(ratings.report(forward, stress))
     (setting.folder / "pump.raw").unlink()
 
 

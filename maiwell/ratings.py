@@ -112,6 +112,13 @@ def measure(devices, waves, start_time=0.0):
     return forward, stress
 
 
+def report(forward, stress, suffix="", digits=4):
+    """The printed figures of a bench and where and when each worst case lies."""
+    return "\n".join([f"forward{suffix} = {forward.value:.{digits}g}", f"stress{suffix} = {stress.value:.{digits}g}",
+                      f"worst forward{suffix} at {forward.where}, {forward.time * 1e6:.4g} us",
+                      f"worst stress{suffix} at {stress.where}, {stress.time * 1e6:.4g} us"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("deck")
@@ -125,11 +132,7 @@ def main(argv=None):
     except (netlist.NetlistError, rawfile.RawError, RatingsError) as error:
         print(f"ratings: error: {error}", file=sys.stderr)
         return 1
-    suffix = arguments.name
-    print(f"forward{suffix} = {forward.value:.6g}")
-    print(f"stress{suffix} = {stress.value:.6g}")
-    print(f"worst forward{suffix} at {forward.where}, {forward.time * 1e6:.4g} us")
-    print(f"worst stress{suffix} at {stress.where}, {stress.time * 1e6:.4g} us")
+    print(report(forward, stress, arguments.name, digits=6))
     return 0
 
 

@@ -56,10 +56,7 @@ def regulation(setting):
     print(f"vout_min = {min(lowest):.6g}")
     forward = max(forwards, key=lambda figure: figure.value)
     stress = max(stresses, key=lambda figure: figure.value)
-    print(f"forward = {forward.value:.4g}")
-    print(f"stress = {stress.value:.4g}")
-    print(f"worst forward at {forward.where}, {forward.time * 1e6:.4g} us")
-    print(f"worst stress at {stress.where}, {stress.time * 1e6:.4g} us")
+    print(ratings.report(forward, stress))
 
 
 if __name__ == "__main__":

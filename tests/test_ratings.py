@@ -48,6 +48,14 @@ def test_time_of_the_worst(tmp_path):
     assert forward.time == pytest.approx(2e-9)
 
 
+def test_report_names_figures_and_worst_cases():
+    forward = ratings.Figure(0.45, "x1.xm1 b-d", 2e-9)
+    stress = ratings.Figure(1.0606, "xm2 d-s", 1e-9)
+    assert ratings.report(forward, stress).split("\n") == [
+        "forward = 0.45", "stress = 1.061", "worst forward at x1.xm1 b-d, 0.002 us", "worst stress at xm2 d-s, 0.001 us"]
+    assert ratings.report(forward, stress, "_late", digits=6).split("\n")[1] == "stress_late = 1.0606"
+
+
 def test_pfet_junction_sign(tmp_path):
     # drain 0.25 V above the n-well forward-biases the pfet, not the reverse
     table = [row[:] for row in TABLE]

@@ -45,7 +45,6 @@ def test_sources_swaps_the_top_cell():
             sim.FIXTURE = original
 
 
-
 def point(tmp_path, first_line):
     header = tmp_path / "header.spice"
     header.write_text(first_line + "\n.temp 27\n")

@@ -93,15 +93,15 @@ A whole-circuit microsecond cost 67.8 CPU-s at tt: the 100 uA regulation transie
 1 us, with one other simulation on the 8 cores. The budget is 75. The table gives the ngspice CPU time of each
 bench's runs in the CI run above.
 
-| Bench | Runs | Simulated per run (us) | CPU per run (min) | CPU in all (min) |
-|---|---|---|---|---|
-| regulation | 3 corners, 5 samples | 2 fit, 2 x 2 on transistors | 5.5 to 6.3 | 49.2 |
-| stability | 3 corners | 2 fit, then AC | 1.6 to 1.8 | 5.2 |
-| disabled | 3 corners | 4.9 | 2.3 to 2.5 | 7.2 |
-| enable | 3 corners | 2 and 3 | 3.1 to 3.2 | 9.5 |
-| pump | 3 corners (the tester's three 1.80 V points simulate nothing yet) | 8.4 | 8.7 to 9.3 | 27.0 |
-| fault, regulation at tt | 1 | 6 | 6.2 | 6.2 |
-| all | | | | 104.3 |
+| Bench | Runs | Simulated per run (us) | CPU per run (min) | CPU per simulated us (s) | CPU in all (min) |
+|---|---|---|---|---|---|
+| regulation | 3 corners, 5 samples | 2 fit, 2 x 2 on transistors | 5.5 to 6.3 | 55 to 63 | 49.2 |
+| stability | 3 corners | 2 fit, then AC | 1.6 to 1.8 | 48 to 54, fit only | 5.2 |
+| disabled | 3 corners | 4.9 | 2.3 to 2.5 | 28 to 31, clocks stopped after 0.3 us | 7.2 |
+| enable | 3 corners | 2 and 3 | 3.1 to 3.2 | 37 to 38 | 9.5 |
+| pump | 3 corners (the tester's three 1.80 V points simulate nothing yet) | 8.4 | 8.7 to 9.3 | 62 to 66 | 27.0 |
+| fault, regulation at tt | 1 | 6 | 6.2 | 62 | 6.2 |
+| all | | | | | 104.3 |
 
 The whole of `.ci/run` took 23.2 minutes on this machine's 8 cores, with nothing else running. An earlier
 run of the same benches, which shared the cores with three other simulations for part of its time, took
