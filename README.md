@@ -47,7 +47,8 @@ be screened.
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` on a clean clone of commit cb345af (later commits
-changed documents, the pending list and the sign-off's time limits only). All are schematic simulations
+changed documents, the pending list, the sign-off's time limits and how the benches print their
+ratings only). All are schematic simulations
 with the whole circuit on transistors: no block is drawn or extracted yet, and the model does not exist
 yet. Two values in a cell are the two loads (0 and 100 uA) or the two runs of a deck. Rows marked pending
 stand in `signoff/pending` with their reasons, and doc/notes records their causes and the variants run.
