@@ -79,8 +79,9 @@ stand in `signoff/pending` with their reasons, and doc/notes records their cause
 The pump bench searched 472, 330 and 606 uA at tt, ss_cold and ff_hot. Both of its points lie where the
 pump's current saturates (-4.34 and -2.27 V at ss_cold), so pump_rout there reads 25.1 kohm against 25.
 Forward bias is set by the falling nodes of stage 6 dipping under the stiff output, and stress by the boost
-phases, which the pump's boost capacitors pull under vss (doc/notes/clkdrv-boost-undershoot.md). The
-planted fault (an order device drawn from h to l) took the typical output to -4.27 and -4.13 V and was caught.
+phases, which the pump's boost capacitors pull under vss (doc/notes/clkdrv-boost-undershoot.md). Wider
+boost output nfets, tried three times, brought it to 1.06 at ff_hot but put the supply current over its
+row, and the stage 1 pair then set the figure, so they are not in the design. The planted fault (an order device drawn from h to l) took the typical output to -4.27 and -4.13 V and was caught.
 
 ![vneg at tt](doc/plots/vneg_tt.png)
 

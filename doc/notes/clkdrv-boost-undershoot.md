@@ -24,11 +24,25 @@ nfets XMN39 and XMN51:
 | 28 um | 1.10 | XMP46 drain to source |
 | 56 um | 1.06 | the stage 1 cross-coupled pair, drain to gate |
 
-At 56 um the boost outputs no longer set the figure. Neither width is in the design yet: the larger input
-capacitance loads the boost pre-driver, whose edges and the supply current at tt (0.8% under its row) were
-not run again.
+At 56 um the boost outputs no longer set the figure.
+
+A third trial, on a copy of commit 47fab9d, took the 56 um output nfets with the pre-driver scaled to
+match (XMN37/XMP34 3/2.4 um, XMN38/XMP35 5/5 um) and ran the regulation bench at tt and ff_hot and the
+pump bench at ff_hot (`signoff sim`, schematic):
+
+| Bench, corner | stress | Worst pair | supply current |
+|---|---|---|---|
+| regulation, tt | 0.978 | | 4.013 mA, over the 4 mA row |
+| regulation, ff_hot | 1.059 | stage 1 pair XMla, drain to gate | |
+| pump, ff_hot | 1.06 | stage 1 pair XMla, drain to gate | |
+
+The clock driver's deck (`python3 -m maiwell.blocks benches/blocks/clkdrv_tb.sp`) gave a boost pulse of
+2.01 ns at ss_cold with that pre-driver, and 2.14 ns with it skewed to slow the fall of q (XMN38 6 um,
+XMP35 3.5 um). The block's supply current rose by 43 to 47 uA at tt, as the whole circuit's did.
 
 ## State
 
-Not fixed. A 56 um output nfet with a scaled pre-driver, checked for its boost pulse and for the supply
-current of pump-supply-current, is the next step; the pump's own pair then sets the stress at ff_hot.
+Not adopted. The wider nfets move the worst stress from the boost outputs to the stage 1 pair, which
+stays at 1.06 of rating at ff_hot (doc/notes/pump-edge-dip.md), so the stress rows stay missed, while the
+supply current row, met by 0.8%, would be missed. The stress rows stay pending with 1.16 as built and
+1.06 as the best figure of these trials.
