@@ -81,7 +81,8 @@ pump's current saturates (-4.34 and -2.27 V at ss_cold), so pump_rout there read
 Forward bias is set by the falling nodes of stage 6 dipping under the stiff output, and stress by the boost
 phases, which the pump's boost capacitors pull under vss (doc/notes/clkdrv-boost-undershoot.md). Wider
 boost output nfets, tried three times, brought it to 1.06 at ff_hot but put the supply current over its
-row, and the stage 1 pair then set the figure, so they are not in the design. The planted fault (an order device drawn from h to l) took the typical output to -4.27 and -4.13 V and was caught.
+row, and the stage 1 pair then set the figure, so they are not in the design. The planted fault (an order
+device drawn from h to l) took the typical output to -4.27 and -4.13 V and was caught.
 
 ![vneg at tt](doc/plots/vneg_tt.png)
 
