@@ -106,7 +106,9 @@ bench's runs in the CI run above.
 | fault, regulation at tt | 1 | 6 | 6.2 | 62 | 6.2 |
 | all | | | | | 104.3 |
 
-The whole of `.ci/run` took 23.2 minutes on this machine's 8 cores, with nothing else running. An earlier
+The whole of `.ci/run` took 23.2 minutes on this machine's 8 cores, with nothing else running. A later clean-clone
+run of commit f101489 (same circuit, later documents) ended with the same verdict in 24.0 minutes and
+114 CPU-minutes of user time, with three light layout checks running beside it for part of the time. An earlier
 run of the same benches, which shared the cores with three other simulations for part of its time, took
 28.9 minutes and 143.7 CPU-minutes, and its longest runs (regulation 10.4, pump 10.7 CPU-minutes) set the
 sign-off's time limits at twice those.
