@@ -2,19 +2,26 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all test signoff check sim blocks crossings clean
+.PHONY: all test signoff check sim blocks crossings plots clean
 
 # block decks, each block's shortest first, and the corners that cross the sign-off's own
 BLOCK_DECKS := clkdrv_tb pump_tb core_tb core_disable_tb tapsw_tb
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_cold_passive_high ff_hot_low_supply tt_res_low_cap_high tt_res_high_cap_low
 
-all: build/maiwell.save build/pump_start.ic build/pump_ground.ic build/corners/tt.spice
+all: build/gds/core.gds build/extracted/core.spice build/maiwell.save build/pump_start.ic build/pump_ground.ic build/corners/tt.spice
 
 build/corners/tt.spice: maiwell/corners.py
 	$(PYTHON) -m maiwell.corners build/corners
 
-build/maiwell.save: benches/include/save_top.sp benches/include/maiwell_all.spice $(wildcard spice/*.spice) maiwell/netlist.py
+build/gds/core.gds: $(wildcard layout/*.py)
+	$(PYTHON) layout/core.py $@
+
+# the whole-circuit decks save the extracted core's nodes
+build/extracted/core.spice: build/gds/core.gds signoff/core.toml $(wildcard spice/*.spice)
+	$(SIGNOFF) extract signoff/core.toml core
+
+build/maiwell.save: benches/include/save_extracted.sp build/extracted/core.spice benches/include/maiwell_all.spice $(wildcard spice/*.spice) maiwell/netlist.py
 	mkdir -p build
 	$(PYTHON) -m maiwell.netlist save $< > $@.tmp
 	mv $@.tmp $@
@@ -45,6 +52,10 @@ blocks: build/corners/tt.spice
 
 crossings: build/corners/tt.spice
 	status=0; for deck in $(BLOCK_DECKS); do $(PYTHON) -m maiwell.blocks benches/blocks/$$deck.sp $(CROSSINGS) || status=1; done; exit $$status
+
+# the committed layout plot
+plots: build/gds/core.gds
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/plots/core_layout.png
 
 clean:
 	rm -rf build

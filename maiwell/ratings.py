@@ -30,7 +30,8 @@ TERMINALS = [
     (r"diode_", ["a", "c"]),
 ]
 # the specification bounds the shunt and clamp gate-source voltage tighter than the device rating
-OWN_BOUNDS = [(r"(^|\.)x(shunt|clamp)\.", r"__nfet_g5v0d10v5", ("g", "s", 1.8))]
+# an extracted core is flat, so there the device is known by its gate net (xshunt_gate and the like)
+OWN_BOUNDS = [(r"(^|\.)x(shunt|clamp)[._]", r"__nfet_g5v0d10v5", ("g", "s", 1.8))]
 
 
 class RatingsError(Exception):
@@ -53,29 +54,48 @@ def _terminals(device):
     raise RatingsError(f"{device.path}: no rating known for {device.model}")
 
 
+def _oriented(node, nfet):
+    """Drain and source by voltage at each time (an nfet's source is the lower), since an extracted
+    symmetric device may come with them exchanged."""
+    ends = (node["d"], node["s"])
+    return {**node, "d": ("drain", *ends, nfet), "s": ("source", *ends, nfet)}
+
+
 def checks(devices):
     """(junctions as (where, anode, cathode), pairs as (where, node, node, rating))."""
-    junctions, pairs = [], []
+    junctions, pairs, bounded = [], [], 0
     for device in devices:
         node = _terminals(device)
+        junction_nodes = dict(node)
+        if "fet_" in device.model:
+            node = _oriented(node, "__nfet" in device.model)
         for pattern, rated in PAIRS:
             if re.search(pattern, device.model):
                 for first, second, rating in rated:
                     for place, model, bound in OWN_BOUNDS:
-                        if re.search(place, device.path) and re.search(model, device.model) and (first, second) == bound[:2]:
+                        inside = re.search(place, device.path) or re.search(place, node.get("g", ""))
+                        if inside and re.search(model, device.model) and (first, second) == bound[:2]:
                             rating = min(rating, bound[2])
+                            bounded += 1
                     pairs.append((f"{device.path} {first}-{second}", node[first], node[second], rating))
         if "__nfet" in device.model:
-            junctions += [(f"{device.path} b-{side}", node["b"], node[side]) for side in ("d", "s")]
+            junctions += [(f"{device.path} b-{side}", junction_nodes["b"], junction_nodes[side]) for side in ("d", "s")]
         elif "__pfet" in device.model:
-            junctions += [(f"{device.path} {side}-b", node[side], node["b"]) for side in ("d", "s")]
+            junctions += [(f"{device.path} {side}-b", junction_nodes[side], junction_nodes["b"]) for side in ("d", "s")]
         elif "diode_" in device.model:
             junctions.append((f"{device.path} a-c", node["a"], node["c"]))
     pairs += [(f"{where} reverse", cathode, anode, JUNCTION_REVERSE) for where, anode, cathode in junctions]
+    if bounded == 0 and any(".xcore." in device.path or device.path.startswith("xcore.") for device in devices):
+        raise RatingsError("the core holds no shunt or clamp device for the own gate-source bound")
     return junctions, pairs
 
 
 def _trace(waves, node, start):
+    if isinstance(node, tuple):
+        role, first, second, nfet = node
+        low = (role == "source") == nfet
+        pick = np.minimum if low else np.maximum
+        return pick(_trace(waves, first, start), _trace(waves, second, start))
     if node in ("0", "gnd"):
         return 0.0
     if node not in waves:

@@ -86,8 +86,17 @@ iload 0 vneg {load}
 """
 
 
+def parent_files(setting):
+    """The parent netlists that the sign-off's cells don't already define (a drawn core comes extracted)."""
+    try:
+        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", setting.cells.read_text()))
+    except OSError as error:
+        raise BenchError(f"can't read the cells: {error}") from None
+    return [ROOT / path for path in PARENTS if Path(path).stem not in {name.lower() for name in defined}]
+
+
 def write_deck(setting, name, body, parents=True):
-    includes = [setting.header, setting.cells] + ([ROOT / path for path in PARENTS] if parents else [])
+    includes = [setting.header, setting.cells] + (parent_files(setting) if parents else [])
     text = f"maiwell {name}\n" + "".join(f'.include "{path}"\n' for path in includes) + body + "\n.end\n"
     path = setting.folder / f"{name}.sp"
     path.write_text(text)

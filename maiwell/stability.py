@@ -13,19 +13,41 @@ from . import measure, sim
 
 
 def probed(text):
-    """The core with a double-injection probe between the ota output and the shunt."""
+    """The core with a double-injection probe between the ota output and the shunt.
+
+    The schematic core names its shunt instance. In an extracted core the shunt's driver is the device
+    gated by ctl whose other nodes lie in the shunt (xshunt_...), and its gate moves to the probe's far side.
+    """
     text, count = re.subn(r"(?im)^(xshunt\s+\S+\s+\S+\s+)ctl(\s)", r"\1ctl_return\2", text)
-    if count != 1:
-        raise sim.BenchError("spice/core.spice has no xshunt line driven by ctl")
+    if count == 0:
+        lines = []
+        for line in text.split("\n"):
+            words = line.split()
+            if (len(words) > 5 and words[0][0] in "xXmM" and words[2].lower() == "ctl"
+                    and any(node.lower().startswith("xshunt_") for node in words[1:5])):
+                words[2] = "ctl_return"
+                line = " ".join(words)
+                count += 1
+            lines.append(line)
+        text = "\n".join(lines)
+    if count == 0:
+        raise sim.BenchError("the core has no shunt input on ctl to break")
     probe = "vprobe ctl_return ctl dc 0 ac {probe_voltage}\niprobe 0 ctl_return dc 0 ac {probe_current}\n"
     return re.sub(r"(?im)^\.ends", probe + ".ends", text.replace(".subckt core ", ".subckt core_probed "), count=1)
+
+
+def core_text(setting):
+    """The core as the sign-off gives it (extracted once drawn), else the schematic parent."""
+    cells = setting.cells.read_text()
+    found = re.search(r"(?ims)^\.subckt\s+core\s.*?^\.ends[^\n]*", cells)
+    return found.group(0) + "\n" if found else (sim.ROOT / "spice/core.spice").read_text()
 
 
 def stability(setting):
     voc, resistance, _ = sim.pump_fit(setting)
     print(f"vth_fit = {voc:.5g}")
     print(f"rout_fit = {resistance / 1e3:.5g}")
-    core = probed((sim.ROOT / "spice/core.spice").read_text())
+    core = probed(core_text(setting))
     maiwell = sim.with_equivalent((sim.ROOT / "spice/maiwell.spice").read_text())
     maiwell = re.sub(r"(?im)^(xcore\s.*\s)core\s*$", r"\1core_probed", maiwell).replace(".subckt maiwell ", ".subckt maiwell_probed ")
     for load, test_tap in ((0.0, "0"), (100e-6, "0"), (0.0, "{vdd}")):

@@ -32,7 +32,6 @@ XC1 gate vneg sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF gate hold, bottom plat
 XR6 gate main_gate vss sky130_fd_pr__res_high_po w=0.35 l=1100 $ 1 Mohm
 XC2 main_gate vneg sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, main clamp on about 1.5 us after the soft one
 XM11 vss main_gate vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ about 30 ohm at ss_cold
-XD1 vneg vss sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=1e-3 $ token size, see the note on the diode model
 
 * release while enabled
 * both clamp gates are held at vneg while en is high, since through the bleed alone the main clamp kept conducting for about 2 us after en rose
@@ -47,13 +46,4 @@ XM18 main_gate release vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 
 * once the clamp gate rises, release is tied to vneg, or it lags the lift and the XM16 drain junction goes forward
 * XM19 is weak, so the release current still wins when en rises with the clamp gate up
 XM19 release gate vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 1 uA at full gate drive
-
-* wire
-C1 gate vss 20f
-C3 vneg vss 160f
-C2 source vss 5f
-C4 main_gate vss 20f
-C5 soft vss 20f
-C6 release vss 5f
-C7 en_bar vss 5f
 .ends clamp

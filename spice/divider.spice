@@ -29,8 +29,4 @@ XR15 lower11 vneg vss sky130_fd_pr__res_high_po w=1.41 l=216 $ unit
 XC1 tap lower6 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF, zero near 460 kHz
 XC2 lower6 vneg sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ matches XC1
 
-* wire
-C1 tap vss 20f
-C2 lower6 vss 92f
-C3 vneg vss 92f
 .ends divider

@@ -5,6 +5,11 @@ xpump vdd vss en pa pb qa qb vneg pump
 xcore vdd vss vref en test_open tap vneg core
 xtapsw vdd vss test_tap tap tap_pad tapsw
 
+* core p-wells to their deep n-wells
+* the extraction draws no well diode, so the token junctions of the shunt and clamp wells stand here for the forward-bias check
+xwell_shunt vneg vss sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=1e-3
+xwell_clamp vneg vss sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=1e-3
+
 * wire
 cwire_pa pa vss 40f
 cwire_pb pb vss 40f

@@ -46,9 +46,4 @@ XM20 zero sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 XR2 first zero vss sky130_fd_pr__res_high_po w=0.35 l=2100 $ about 2 Mohm, zero near 11 kHz
 XC1 zero out sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7 pF, bottom plate on out
 
-* wire
-C1 out vss 580f
-C2 first vss 5f
-C3 tail vss 5f
-C4 sense vss 5f
 .ends ota

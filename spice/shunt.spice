@@ -31,11 +31,4 @@ XM11 gate hold vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 
 * the source resistor flattens the shunt transconductance at high current
 XM7 vss gate low vneg sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ 1.6 mA at 0.45 V drain-source, ff_hot
 XR3 low vneg vss sky130_fd_pr__res_high_po w=5.73 l=2 $ about 190 ohm degeneration
-XD1 vneg vss sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=1e-3 $ token size, see the note on the diode model
-
-* wire
-C1 gate vss 10f
-C2 source vss 5f
-C3 bias_p vss 5f
-C4 hold vss 5f
 .ends shunt

@@ -114,3 +114,49 @@ def test_command_line(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "forward = 0.3\n" in out and "stress = 0.909091\n" in out
     assert ratings.main([str(CASES / "ratings_cell.sp"), str(tmp_path / "absent.raw")]) == 1
+
+
+def test_extracted_shunt_gate_bound(tmp_path):
+    # both devices see 1.8 V gate to source, but only the one gated by a shunt net is held to 1.8 V
+    names = ["time", "xcore.xshunt_gate", "xcore.other", "vneg"]
+    forward, stress = figures("ratings_extracted.sp", [[0, -6.0, -6.0, -6.0], [1e-9, -4.2, -4.2, -6.0]], tmp_path, names)
+    assert stress.value == pytest.approx(1.0)
+    assert stress.where == "xcore.x0 g-s"
+
+
+def test_extracted_core_without_bounded_device_fails(tmp_path):
+    names = ["time", "xcore.other", "vneg"]
+    with pytest.raises(ratings.RatingsError, match="own gate-source bound"):
+        figures("ratings_extracted_unbounded.sp", [[0, -6.0, -6.0], [1e-9, -4.2, -6.0]], tmp_path, names)
+
+
+def test_exchanged_drain_and_source_rate_alike(tmp_path):
+    # gate 5 V over the low end and 1 V over the high end: gate to source is 5 V for both devices
+    names = ["time", "hi", "gate", "lo"]
+    table = [[0, 0.0, 0.0, 0.0], [1e-9, 4.0, 5.0, 0.0]]
+    raw = tmp_path / "wave.raw"
+    rawfile.write(raw, names, table)
+    junctions, pairs = ratings.checks(netlist.flatten(CASES / "ratings_swapped.sp"))
+    waves = rawfile.read(raw)
+    for device in ("xfirst", "xsecond"):
+        where, first, second, rating = next(pair for pair in pairs if pair[0] == f"{device} g-s")
+        value = ratings._trace(waves, first, waves["time"] >= 0) - ratings._trace(waves, second, waves["time"] >= 0)
+        assert value[-1] == pytest.approx(5.0) and rating == 5.5
+    _, stress = figures("ratings_swapped.sp", table, tmp_path, names)
+    assert stress.value == pytest.approx(5.0 / 5.5)
+
+
+def test_exchanged_pfet_source_is_the_higher_end(tmp_path):
+    # the pfet's source is hi (4 V), its gate at 0 V: 4 V gate to source, 0 V gate to drain, both ways round
+    names = ["time", "hi", "gate", "lo"]
+    table = [[0, 0.0, 0.0, 0.0], [1e-9, 4.0, 0.0, 0.0]]
+    raw = tmp_path / "wave.raw"
+    rawfile.write(raw, names, table)
+    _, pairs = ratings.checks(netlist.flatten(CASES / "ratings_swapped_pfet.sp"))
+    waves = rawfile.read(raw)
+    start = waves["time"] >= 0
+    for device in ("xfirst", "xsecond"):
+        gate_source = next(pair for pair in pairs if pair[0] == f"{device} g-s")
+        gate_drain = next(pair for pair in pairs if pair[0] == f"{device} g-d")
+        assert (ratings._trace(waves, gate_source[1], start) - ratings._trace(waves, gate_source[2], start))[-1] == pytest.approx(-4.0)
+        assert (ratings._trace(waves, gate_drain[1], start) - ratings._trace(waves, gate_drain[2], start))[-1] == pytest.approx(0.0)
