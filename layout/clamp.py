@@ -5,7 +5,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import box, grow, hvi, isolated_pwell, label, mim, nwell, res, ring, vias  # noqa: E402
-from shunt import PIN, PITCH, bus_pin, centre, channel, head_pin, hwire, res_pin, stack, transistor, vwire  # noqa: E402
+from shunt import PIN, bus_pin, centre, channel, head_pin, hwire, res_pin, stack, transistor, vwire  # noqa: E402
 
 
 def draw(layout, labels=False):
@@ -164,15 +164,13 @@ def draw(layout, labels=False):
         "vss": [stack(cell, n_top.right - 1500, n_top.center().y)],
     }
 
-    # bias and en_bar resistors over the lv devices, the others above the channel
-    yl = lv.top + 1700
-    xr1 = res(cell, 2500, yl, 0.69, 550, 22, 1100)
-    xr7 = res(cell, xr1["box"].right + 1460, yl, 0.35, 1100, 44, 700)
-    assert xr7["box"].top + 1000 < ych and xr7["box"].right + 1000 < xr45["box"].left
-    yt = ych + len(pins) * PITCH + 1000
-    xr6 = res(cell, xc2["box"].right - 35000, yt, 0.35, 1100, 50, 700)
-    xr3 = res(cell, xr6["box"].left - 36000, yt, 0.35, 1100, 50, 700)
-    xr2 = res(cell, xr3["box"].left - 11500, yt, 0.69, 240, 10, 1100)
+    # resistors above the channel
+    yt = ych + len(pins) * 1000 + 1000
+    xr1 = res(cell, 2500, yt, 0.69, 550, 20, 1100)
+    xr7 = res(cell, xr1["box"].right + 2000, yt, 0.35, 1100, 40, 700)
+    xr2 = res(cell, xr7["box"].right + 2000, yt, 0.69, 240, 8, 1100)
+    xr3 = res(cell, xr2["box"].right + 2000, yt, 0.35, 1100, 40, 700)
+    xr6 = res(cell, xr3["box"].right + 2000, yt, 0.35, 1100, 40, 700)
     pins["bias_n"].append(head_pin(cell, xr1["b"]))
     pins["en_bar"].append(res_pin(cell, xr7["a"], "left"))
     pins["vss"].append(res_pin(cell, xr7["b"], "right"))
@@ -187,7 +185,7 @@ def draw(layout, labels=False):
 
     # vdd to xr1
     a = xr1["a"]
-    box(cell, "m1", a.left, lv.top - 500, a.right, a.top)
+    box(cell, "m1", a.left, lv.top - 500, a.right, a.bottom)
 
     bound = cell.bbox()
     assert bound.left >= 1500 and bound.bottom >= 0
