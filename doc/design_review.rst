@@ -139,3 +139,50 @@ README; "sim" is `signoff sim` of one bench at one corner on the commit named.
      - moderate
      - Pump at 100 MHz, well diodes at a token area of 1e-6 (the kit model's series resistance had stalled and slowed every deck), KLU, ratings and figures from short windows.
      - 67.8 CPU-s per whole-circuit microsecond at tt; the whole CI run took 104 CPU-minutes and 23 minutes on 8 cores (README cost table).
+
+Drawn core
+----------
+
+The core was drawn, extracted and put back into every whole-circuit row. The cases below were met while
+doing so. "core" is `signoff run signoff/core.toml`, and "CI" the clean-clone run of commit ad2067d
+recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Magic extracts no p-well to deep n-well diode, so the schematic's token well diodes of the shunt and clamp fail LVS.
+     - moderate
+     - The two token junctions moved to spice/maiwell.spice, so the forward-bias check still sees the wells in every whole-circuit deck (doc/notes/layout-well-diode.md).
+     - lvs (core, CI); forward rows of every whole-circuit bench (CI).
+   * - 20
+     - Extraction names drain and source by geometry, and a soft clamp finger came with them exchanged, so the own 1.8 V gate-source bound was judged against the wrong end: stress 3.21 at tt.
+     - serious
+     - The ratings code takes an nfet's source as its lower end at each time point and a pfet's as its higher (doc/notes/ratings-extracted-orientation.md).
+     - tests/test_ratings.py (a thick nfet and pfet drawn both ways round); stress rows of every bench (CI).
+   * - 21
+     - In the flat extracted core the stability probe can't find the shunt instance, and an extracted core that held no shunt or clamp gate net would silently lose the own gate bound.
+     - moderate
+     - The probe moves the gate of every device on ctl whose other nodes lie in the shunt; the ratings code fails when a core holds no device for the own bound.
+     - tests/test_stability.py and tests/test_ratings.py; phase_margin at every corner (CI).
+   * - 22
+     - Layout rules met while drawing: contacts off the 5 nm grid, rpm spacing between resistor blocks, Metal3 beside the Miller MIM's bottom plate.
+     - minor
+     - doc/notes/layout-ota-tap-grid.md, layout-ota-rpm-spacing.md, layout-ota-mim-metal3.md.
+     - drc (core, CI): no KLayout or Magic error.
+   * - 23
+     - A clamp layout committed mid-edit stopped CI after 7 s on an LVS mismatch.
+     - moderate
+     - The matching version restored (doc/notes/layout-clamp-ci-lvs.md).
+     - lvs (core, CI).
+   * - 24
+     - A layout slip: the n-tap of the input pair's well left out with its metal strap still drawn.
+     - serious
+     - Planted as tests/faults/pair_well_tap_dropped.patch.
+     - faults (core, CI): caught by drc.

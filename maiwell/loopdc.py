@@ -11,9 +11,10 @@ from . import sim
 
 def loopdc(setting):
     voc, resistance = sim.pump_estimate(setting.process, setting.vdd)
-    for load in (0.0, 100e-6):
+    # a statistic takes one value a sample, so the loaded output is vout_dc and the unloaded one is reported
+    for load, name in ((0.0, "vout_dc_noload"), (100e-6, "vout_dc")):
         point = sim.operating_point(setting, voc, resistance, load, f"loop{load * 1e6:.0f}u")
-        print(f"vout_dc = {point['vneg']:.6g}")
+        print(f"{name} = {point['vneg']:.6g}")
 
 
 if __name__ == "__main__":

@@ -44,55 +44,113 @@ be screened.
 | clamp | soft clamp and main clamp lifting vneg with a time constant of 1.1 to 1.3 us when en falls |
 | tapsw | transmission gate from the tap to tap_pad |
 
+## Layout
+
+The regulation core (ota, divider, shunt, clamp) is drawn as one cell, core, by the klayout.db scripts in
+layout/. devices.py holds the drawing functions (MOSFET, res_high_po, MIM, tap and ring, isolated p-well,
+via stack), one file draws each block, and core.py places the four blocks in a row over a channel of m3
+tracks, one a net, and labels the seven ports on m3. `make` writes build/gds/core.gds from source, and no
+GDS is committed. `signoff run signoff/core.toml` judges it: KLayout and Magic DRC with no errors, LVS
+match, extraction of capacitance, and core_vout on the extracted core with the pump as its budgeted
+Thevenin source. Every whole-circuit row simulates that extracted netlist: the run folders' cells.spice
+holds the `core` that Magic extracted, equal line for line to build/extracted/core.spice, and the decks
+include no schematic core.
+
+| Block | Size (um) | Drawn as |
+|---|---|---|
+| ota | 140.0 x 139.2 | input pair as four units a side on two rows, A B B A over B A A B, in its own nwell on tail with a dummy at each row end; loads as ten units a side in a common-centroid array with dummies; the 60 x 60 um Miller MIM; res_high_po serpentines |
+| divider | 83.3 x 153.8 | sixteen units of two 108 um segments in one row at a 2.41 um pitch, a dummy at each end, R1's units at places 4 and 11 of 14; the feed-forward MIM pair side by side; p-tap ring |
+| shunt | 123.1 x 76.0 | the 5 V shunt and its gate devices in an isolated p-well (deep n-well on vss, p-tap ring on vneg) |
+| clamp | 134.8 x 92.2 | the soft and main clamps and their gate devices in their own isolated p-well, with the gate-hold MIMs |
+| core | 509.2 x 189.8 | the blocks 8 um apart over eight m3 tracks; 96,635 um2 (signoff figure core.area_um2) |
+
+![core layout](doc/plots/core_layout.png)
+
+`make plots` draws the plot from build/gds/core.gds with layout/plot.py. Magic extracts no p-well to
+deep n-well diode, so the token well junctions that the ratings check needs stand in spice/maiwell.spice
+(doc/notes/layout-well-diode.md).
+
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit cb345af (later commits
-changed documents, the pending list, the sign-off's time limits and how the benches print their
-ratings only). All are schematic simulations
-with the whole circuit on transistors: no block is drawn or extracted yet, and the model does not exist
-yet. Two values in a cell are the two loads (0 and 100 uA) or the two runs of a deck. Rows marked pending
-stand in `signoff/pending` with their reasons, and doc/notes records their causes and the variants run.
+The figures below come from the clean-clone run of `.ci/run` on commit ad2067d, the first with the core
+drawn. Every whole-circuit row simulated the extracted core with the rest of the circuit on schematic
+transistors (the sign-off's table still says "schematic", as the pump and clock driver are not drawn).
+Two values in a cell are the two loads (0 and 100 uA) or the two runs of a deck. In that run the enable
+deck was ended by its 10 minute time limit at every corner, so forward_enable, stress_enable and
+vref_absent were not measured and the run ended SIGNOFF FAIL; the limit is now 25 minutes, and those
+three rows are given from the schematic run of commit cb345af. Rows marked pending stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| vout_typical, vout (V) | -6.15 to -5.85 | -5.992 / -5.992 | -6.005 / -6.003 | -5.971 / -5.970 | met |
-| vout_mismatch, 5 samples at tt (V) | -6.15 to -5.85 | -6.010 to -5.981 |  |  | met |
-| load_regulation (mV) | 40 | 0.51 | 1.76 | 0.60 | met |
-| residual_slope (mV/us) | stretch | -0.05 / -0.13 | 0.78 / 1.41 | 0.08 / 0.21 | printed |
-| supply_current (mA) | 4 | 3.969 |  |  | met |
-| phase_margin, 0 uA / 100 uA / tester (deg) | 45 | 78.7 / 81.5 / 63.8 | 79.2 / 79.4 / 69.7 | 79.0 / 81.1 / 60.2 | met |
-| disabled, 100 uA in / out (mV) | +-20 | 4.1 / -2.6 | 4.0 / -2.8 | 5.2 / -2.7 | met |
-| pump_rout (kohm) | 25 |  | 25.1 |  | pending |
-| floor_regulation (V) | -6.5 | -5.993 | -6.008 | -5.973 | met |
-| floor_pump (V) | -6.5 | -4.43 | -4.43 | -4.76 | met |
-| vref_absent (V) | -0.7 | -0.47 | -0.49 | -0.20 | met |
+| vout_typical, vout (V) | -6.15 to -5.85 | -5.993 / -5.993 | -5.998 / -5.997 | -5.981 / -5.980 | met |
+| vout_mismatch, 5 samples at tt (V) | -6.15 to -5.85 | -6.014 to -5.964 |  |  | met |
+| load_regulation (mV) | 40 | 0.22 | 1.10 | 0.36 | met |
+| residual_slope (mV/us) | stretch | -0.08 / -0.15 | 0.87 / 1.48 | 0.15 / 0.27 | printed |
+| supply_current (mA) | 4 | 3.968 |  |  | met |
+| phase_margin, 0 uA / 100 uA / tester (deg) | 45 | 81.6 / 83.8 / 67.5 | 81.2 / 81.7 / 72.2 | 83.4 / 84.9 / 65.4 | met |
+| disabled, 100 uA in / out (mV) | +-20 | 4.7 / -2.8 | 4.0 / -3.1 | 4.7 / -3.0 | met |
+| pump_rout (kohm) | 25 |  | 25.9 |  | pending |
+| floor_regulation (V) | -6.5 | -5.993 | -6.001 | -5.983 | met |
+| floor_pump (V) | -6.5 | -4.45 | -4.38 | -4.68 | met |
+| vref_absent (V), schematic run | -0.7 | -0.47 | -0.49 | -0.20 | met there; -0.62 at tt with the extracted core (`signoff sim`) |
 | forward, regulation (V) | 0.1 | 0.45 | 0.33 | 0.56 | pending |
-| forward, pump (V) | 0.1 | 0.88 | 0.88 | 0.81 | pending |
+| forward, pump (V) | 0.1 | 0.89 | 0.89 | 0.81 | pending |
 | forward, disabled (V) | 0.1 | 0.51 | 0.32 | 0.61 | pending |
-| forward, enable (V) | 0.1 | 0.97 | 0.99 | 0.96 | pending |
-| stress, regulation (share of rating) | 1.0 | 1.05 | 0.91 | 1.16 | pending |
+| forward, enable (V), schematic run | 0.1 | 0.97 | 0.99 | 0.96 | pending |
+| stress, regulation (share of rating) | 1.0 | 1.05 | 0.92 | 1.16 | pending |
 | stress, pump | 1.0 | 1.05 | 0.93 | 1.16 | pending |
 | stress, disabled | 1.0 | 1.05 | 0.92 | 1.16 | pending |
-| stress, enable | 1.0 | 0.97 / 0.97 | 0.87 / 0.87 | 1.07 | pending |
+| stress, enable, schematic run | 1.0 | 0.97 / 0.97 | 0.87 / 0.87 | 1.07 | pending |
+| core_vout, extracted core alone (V) | -6.15 to -5.85 | -5.992 / -5.992 | -6.001 / -6.000 | -5.982 / -5.982 | met (signoff/core.toml) |
 | tester_rout, startup, model_agreement, floor_startup | | | | | pending: no tester or model yet |
 
-The pump bench searched 472, 330 and 606 uA at tt, ss_cold and ff_hot. Both of its points lie where the
-pump's current saturates (-4.34 and -2.27 V at ss_cold), so pump_rout there reads 25.1 kohm against 25.
-Forward bias is set by the falling nodes of stage 6 dipping under the stiff output, and stress by the boost
-phases, which the pump's boost capacitors pull under vss (doc/notes/clkdrv-boost-undershoot.md). Wider
-boost output nfets, tried three times, brought it to 1.06 at ff_hot but put the supply current over its
-row, and the stage 1 pair then set the figure, so they are not in the design. The planted fault (an order
-device drawn from h to l) took the typical output to -4.27 and -4.13 V and was caught.
+The stretch row vout_3sigma was not measured in that run: its bench printed two values a sample where a
+statistic takes one, and it now prints the loaded output as vout_dc. The two layout checks and the
+planted layout fault (the input pair's well tap left out) passed: DRC and LVS of the core, and the fault
+caught by DRC. The planted circuit fault was caught as before.
+
+Schematic against extracted core, same benches (CI runs of commits cb345af and ad2067d):
+
+| Figure | Corner | Schematic | Extracted | Margin to the row |
+|---|---|---|---|---|
+| vout at 0 / 100 uA (V) | tt | -5.992 / -5.992 | -5.993 / -5.993 | 142 mV |
+| | ss_cold | -6.005 / -6.003 | -5.998 / -5.997 | 148 mV |
+| | ff_hot | -5.971 / -5.970 | -5.981 / -5.980 | 121 mV |
+| phase margin, worst case (deg) | tt | 63.8 | 67.5 | 22.5 |
+| | ss_cold | 69.7 | 72.2 | 27.2 |
+| | ff_hot | 60.2 | 65.4 | 20.4 |
+| disabled, worst (mV) | tt | 4.1 | 4.7 | 15.3 |
+| | ss_cold | 4.0 | 4.0 | 16.0 |
+| | ff_hot | 5.2 | 4.7 | 15.3 |
+
+No figure moved by more than its margin. The wire loads that the schematic estimated are gone from the
+drawn blocks, and the extracted capacitance replaces them.
+
+The pump bench's two points lie where the pump's current saturates at ss_cold, so pump_rout reads 25.9
+kohm against 25. Forward bias is set by the falling nodes of stage 6 dipping under the stiff output, and
+stress by the boost phases, which the pump's boost capacitors pull under vss
+(doc/notes/clkdrv-boost-undershoot.md). Wider boost output nfets, tried three times, brought it to 1.06 at
+ff_hot but put the supply current over its row, and the stage 1 pair then set the figure, so they are not
+in the design.
 
 ![vneg at tt](doc/plots/vneg_tt.png)
 
-The plot shows vneg over the two regulation transients at tt of the CI run above, drawn by
+The plot shows vneg over the two regulation transients at tt of the schematic CI run of commit cb345af, drawn by
 `python3 -m maiwell.plot` from the bench's saved traces (schematic). The band is the pump's ripple of about
 0.5 mV on 2 nF. `make sim` draws the same plot from a fresh run.
 
 ## Simulation cost
 
-A whole-circuit microsecond cost 67.8 CPU-s at tt: the 100 uA regulation transient of commit 7112233, cut to
+With the extracted core the cost doubled and misses its budget: the regulation transients of the CI run of
+commit ad2067d read 124 to 140 CPU-s per simulated microsecond (the bench's cpu_s_per_us), the pump bench
+took 17 to 18 minutes a run and the enable deck over 10 minutes a corner. The extracted core holds 634
+devices and 1,454 capacitors, against about 100 devices in the schematic core, and its long resistors come
+as many short segments. The sign-off's time limits were raised to twice these runs (regulation 25,
+disabled 12, enable 25, pump 40 minutes). The table below is from the schematic CI run and is kept until
+the next whole run is timed.
+
+On the schematic, a whole-circuit microsecond cost 67.8 CPU-s at tt: the 100 uA regulation transient of commit 7112233, cut to
 1 us, with one other simulation on the 8 cores. The budget is 75. The table gives the ngspice CPU time of each
 bench's runs in the CI run above.
 
@@ -115,7 +173,7 @@ sign-off's time limits at twice those.
 
 ## Use
 
-Simulate the regulated output at the typical corner (schematic) and plot vneg to `build/vneg_tt.png`:
+Simulate the regulated output at the typical corner (extracted core) and plot vneg to `build/vneg_tt.png`:
 
     make sim
 
@@ -123,6 +181,11 @@ Run the block decks at the sign-off's three corners, or at the four crossings of
 
     make blocks
     make crossings
+
+Draw and judge the core alone (DRC, LVS, extraction and core_vout take about 15 s):
+
+    make build/gds/core.gds
+    signoff run signoff/core.toml
 
 Run the tests of the measurement code and the whole sign-off, as CI does:
 
@@ -137,6 +200,7 @@ off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block; pump, core and maiwell are the parents |
+| layout/ | klayout.db scripts that draw the core, and the plot script |
 | benches/ | whole-circuit ngspice decks and block decks (benches/blocks/) |
 | maiwell/ | command benches and measurement code in Python (ratings, fits, loop gain) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
