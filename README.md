@@ -78,7 +78,8 @@ transistors (the sign-off's table still says "schematic", as the pump and clock 
 Two values in a cell are the two loads (0 and 100 uA) or the two runs of a deck. In that run the enable
 deck was ended by its 10 minute time limit at every corner, so forward_enable, stress_enable and
 vref_absent were not measured and the run ended SIGNOFF FAIL; the limit is now 25 minutes, and those
-three rows are given from the schematic run of commit cb345af. Rows marked pending stand in
+three rows are given from the clean-clone run of commit f1b4874, whose spec group ended OPEN in 30.7
+minutes (its faults group had not finished when this was written). Rows marked pending stand in
 `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
@@ -93,20 +94,21 @@ three rows are given from the schematic run of commit cb345af. Rows marked pendi
 | pump_rout (kohm) | 25 |  | 25.9 |  | pending |
 | floor_regulation (V) | -6.5 | -5.993 | -6.001 | -5.983 | met |
 | floor_pump (V) | -6.5 | -4.45 | -4.38 | -4.68 | met |
-| vref_absent (V), schematic run | -0.7 | -0.47 | -0.49 | -0.20 | met there; -0.62 at tt with the extracted core (`signoff sim`) |
+| vref_absent (V), run of f1b4874 | -0.7 | -0.62 | -0.51 | -0.20 | met |
 | forward, regulation (V) | 0.1 | 0.45 | 0.33 | 0.56 | pending |
 | forward, pump (V) | 0.1 | 0.89 | 0.89 | 0.81 | pending |
 | forward, disabled (V) | 0.1 | 0.51 | 0.32 | 0.61 | pending |
-| forward, enable (V), schematic run | 0.1 | 0.97 | 0.99 | 0.96 | pending |
+| forward, enable (V), run of f1b4874 | 0.1 | 0.97 | 0.99 | 0.96 | pending |
 | stress, regulation (share of rating) | 1.0 | 1.05 | 0.92 | 1.16 | pending |
 | stress, pump | 1.0 | 1.05 | 0.93 | 1.16 | pending |
 | stress, disabled | 1.0 | 1.05 | 0.92 | 1.16 | pending |
-| stress, enable, schematic run | 1.0 | 0.97 / 0.97 | 0.87 / 0.87 | 1.07 | pending |
+| stress, enable, run of f1b4874 | 1.0 | 0.97 / 0.98 | 0.87 / 0.87 | 1.07 | pending |
 | core_vout, extracted core alone (V) | -6.15 to -5.85 | -5.992 / -5.992 | -6.001 / -6.000 | -5.982 / -5.982 | met (signoff/core.toml) |
 | tester_rout, startup, model_agreement, floor_startup | | | | | pending: no tester or model yet |
 
-The stretch row vout_3sigma was not measured in that run: its bench printed two values a sample where a
-statistic takes one, and it now prints the loaded output as vout_dc. The two layout checks and the
+The stretch row vout_3sigma was not measured in that run, as its bench printed two values a sample where a
+statistic takes one. It now prints the loaded output as vout_dc, and the run of f1b4874 gave -6.031 to
+-5.949 V as mean and 3 sigma over 40 seeds, met. The two layout checks and the
 planted layout fault (the input pair's well tap left out) passed: DRC and LVS of the core, and the fault
 caught by DRC. The planted circuit fault was caught as before.
 
