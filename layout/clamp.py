@@ -5,7 +5,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import box, grow, hvi, isolated_pwell, label, mim, nwell, res, ring, vias  # noqa: E402
-from shunt import PIN, bus_pin, centre, channel, head_pin, hwire, res_pin, stack, transistor, vwire  # noqa: E402
+from shunt import bus_pin, centre, channel, head_pin, hwire, res_pin, stack, transistor, vwire  # noqa: E402
 
 
 def draw(layout, labels=False):
@@ -40,6 +40,8 @@ def draw(layout, labels=False):
     xm15 = transistor(cell, xm12["box"].right + 1500, yd, "p5", 1, 1)
     hv = db.Box(x2, yd - 1500, xm15["box"].right + 3500, xm7["box"].top + 1000)
     ring(cell, hv, 500, "n", True)
+
+    # the 5 V ring taps need 0.33 um of nwell around them (diff/tap.19), not the 0.18 of lv taps
     nwell(cell, grow(hv, 330))
     hvi(cell, grow(hv, 330))
     box(cell, "m1", lv.right - 500, lv.bottom, hv.left + 500, lv.bottom + 500)
@@ -63,6 +65,7 @@ def draw(layout, labels=False):
     box(cell, "m2", xm3["gs"].left, xm3["d"].bottom, xm4["gs"].right, xm3["d"].top)
 
     # isolated p-well at vneg: main clamp below, soft clamp above
+    # xm11's lower bus is its drain at vss and its upper bus its source, since lvs swaps the two freely
     x4, y4 = nf.right + 20000, 4580
     y11 = y4 + 2300
     y8 = y11 + 15930
@@ -79,6 +82,9 @@ def draw(layout, labels=False):
     iso_taps, _ = isolated_pwell(cell, inner)
     well = grow(inner, -600)
     ring(cell, well, 500, "p", True)
+
+    # hvi covers the whole well and its nwell ring, because the 5 V p-taps sit 0.6 um from that ring,
+    # closer than the 0.825 um that an lv nwell needs (hvi.5)
     outer = grow(inner, 1430)
     hvi(cell, outer)
 

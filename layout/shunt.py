@@ -111,7 +111,7 @@ def draw(layout, labels=False):
     xm4 = transistor(cell, 33100, yd, "p", 8, 4, 2)
     xm5 = transistor(cell, 43600, yd, "p", 4, 0.15, 1, gate="left")
     lv = db.Box(2000, yd - 1500, xm5["box"].right + 1200, xm13["box"].top + 1000)
-    lv_taps = ring(cell, lv, 500, "n")
+    ring(cell, lv, 500, "n")
     nwell(cell, grow(lv, 180))
 
     # xm13 drain to its source
@@ -125,7 +125,7 @@ def draw(layout, labels=False):
         box(cell, "m2", s.left, lv.bottom, s.right, s.bottom)
         vias(cell, db.Box(s.left, lv.bottom, s.right, lv.bottom + 500), "m1", "m2")
 
-    # bias_p mirror and limit
+    # bias_p mirror, and the limit node to xm5, whose upper bus is its source
     g3, g4 = xm3["gs"], xm4["gs"]
     box(cell, "m2", g3.left, xm3["d"].bottom, g4.right, xm3["d"].top)
     box(cell, "m2", xm4["d"].left, xm4["d"].bottom, xm5["d"].right, xm4["d"].top)
@@ -135,7 +135,9 @@ def draw(layout, labels=False):
     xm6 = transistor(cell, x2 + 2000, yd, "p5", 16, 4, 2)
     xm10 = transistor(cell, xm6["box"].right + 1500, yd, "p5", 1, 1)
     hv = db.Box(x2, yd - 1500, xm10["box"].right + 2600, xm6["box"].top + 1000)
-    hv_taps = ring(cell, hv, 500, "n", True)
+    ring(cell, hv, 500, "n", True)
+
+    # the 5 V ring taps need 0.33 um of nwell around them (diff/tap.19), not the 0.18 of lv taps
     nwell(cell, grow(hv, 330))
     hvi(cell, grow(hv, 330))
     box(cell, "m1", lv.right - 500, lv.bottom, hv.left + 500, lv.bottom + 500)
@@ -148,10 +150,11 @@ def draw(layout, labels=False):
     xm1 = transistor(cell, x3 + 2000, yd, "n", 20, 2, 2)
     xm2 = transistor(cell, xm1["box"].right + 1500, yd, "n", 20, 2, 2)
     nf = db.Box(x3, yd - 1500, xm2["box"].right + 1500, xm1["box"].top + 1000)
-    nf_taps = ring(cell, nf, 500, "p")
+    ring(cell, nf, 500, "p")
     box(cell, "m2", xm1["gs"].left, xm1["d"].bottom, xm2["gs"].right, xm1["d"].top)
 
     # isolated p-well at vneg
+    # xm7's lower bus is its drain at vss and its upper bus the source to xr3, since lvs swaps the two freely
     x4, y4 = nf.right + 4500, 4580
     y7 = y4 + 2300
     xm7 = transistor(cell, x4 + 2300, y7, "n5", 240, 0.5, 24)
@@ -162,7 +165,10 @@ def draw(layout, labels=False):
     inner = db.Box(x4, y4, xm7["box"].right + 2100, xm8["box"].top + 2300)
     iso_taps, _ = isolated_pwell(cell, inner)
     well = grow(inner, -600)
-    pw_taps = ring(cell, well, 500, "p", True)
+    ring(cell, well, 500, "p", True)
+
+    # hvi covers the whole well and its nwell ring, because the 5 V p-taps sit 0.6 um from that ring,
+    # closer than the 0.825 um that an lv nwell needs (hvi.5)
     outer = grow(inner, 1430)
     hvi(cell, outer)
 
