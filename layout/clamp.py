@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import box, grow, hvi, isolated_pwell, label, mim, nwell, res, ring, vias  # noqa: E402
+from devices import box, outlined, grow, hvi, isolated_pwell, mim, nwell, res, ring, vias, write_alone  # noqa: E402
 from shunt import bus_pin, centre, channel, head_pin, hwire, res_pin, stack, transistor, vwire  # noqa: E402
 
 
@@ -195,18 +195,8 @@ def draw(layout, labels=False):
 
     bound = cell.bbox()
     assert bound.left >= 1500 and bound.bottom >= 0
-    box(cell, "boundary", 0, 0, bound.right + 1500, bound.top + 1500)
-
-    if labels:
-        for name, b in ports.items():
-            label(cell, "m2", b, name)
-    return cell, ports
+    return outlined(cell, db.Box(0, 0, bound.right + 1500, bound.top + 1500), ports, labels)
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout, labels=True)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    layout.write(os.path.join(root, "build", "gds", "clamp.gds"))
+    write_alone(draw, "clamp")

@@ -203,7 +203,7 @@ def res(cell, x, y, w, l, n=1, pitch=None):
             sx0 = x0 + (W - (ns * 190 + (ns - 1) * 520)) // 2
             for i in range(ns):
                 box(cell, "licon", sx0 + i * 710, hy + 80, sx0 + i * 710 + 190, hy + 2080)
-            hb = box(cell, "li", x0, hy, x0 + W, hy + head)
+            box(cell, "li", x0, hy, x0 + W, hy + head)
             m = db.Box(x0 + 40, hy + 30, x0 + W - 40, hy + head - 30)
             array(cell, "mcon", db.Box(m.left + 30, m.bottom + 60, m.right - 30, m.top - 60), 170, 190)
             hs.append(box(cell, "m1", m.left, m.bottom, m.right, m.top))
@@ -231,7 +231,7 @@ def mim(cell, x, y, w, l):
     """
     W, L = um(w), um(l)
     capm = box(cell, "capm", x, y, x + W, y + L)
-    bot = box(cell, "m3", x - 200, y - 200, x + W + 200, y + L + 200)
+    box(cell, "m3", x - 200, y - 200, x + W + 200, y + L + 200)
     array(cell, "via3", grow(capm, -300), 200, 200)
     top = box(cell, "m4", x + 195, y + 195, x + W - 195, y + L - 195)
     # bottom plate pad below, top plate pad to the right
@@ -266,3 +266,24 @@ def isolated_pwell(cell, inner, kind_width=600):
     taps = ring(cell, db.Box(mid.left - kind_width // 2, mid.bottom - kind_width // 2,
                              mid.right + kind_width // 2, mid.top + kind_width // 2), kind_width, "n")
     return taps, inner
+
+
+def outlined(cell, outline, ports, labels):
+    """the block's outline on the boundary layer, and its m2 ports labelled when checked alone"""
+    box(cell, "boundary", outline.left, outline.bottom, outline.right, outline.top)
+    if labels:
+        for name, port in ports.items():
+            label(cell, "m2", port, name)
+    return cell, ports
+
+
+def write_alone(draw, name):
+    """build/gds/NAME.gds of one block with its ports labelled; the layout comes back to keep the cell alive"""
+    from pathlib import Path
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, ports = draw(layout, labels=True)
+    out = Path(__file__).resolve().parent.parent / "build" / "gds" / f"{name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return layout, cell, ports

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import LAYERS, box, grow, label, mim, res, ring, vias, wire  # noqa: E402
+from devices import box, grow, mim, outlined, res, ring, vias, wire, write_alone  # noqa: E402
 
 UNITS = {
     "XR1": ("vref", "vref"), "XR2": ("vref", "upper1"), "XR3": ("upper1", "tap"),
@@ -155,18 +155,9 @@ def draw(layout, labels=False):
             vias(cell, db.Box(x - LINE // 2, y - LINE // 2, x + LINE // 2, y + LINE // 2), "m1", "m2")
 
     outline = db.Box(0, 0, right + EDGE, outer.top + EDGE)
-    cell.shapes(layout.layer(*LAYERS["boundary"])).insert(outline)
-    if labels:
-        for name, port in ports.items():
-            label(cell, "m2", port, name)
-    return cell, ports
+    return outlined(cell, outline, ports, labels)
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, ports = draw(layout, labels=True)
-    out = Path(__file__).resolve().parent.parent / "build" / "gds" / "divider.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    print(out, cell.bbox())
+    layout, cell, ports = write_alone(draw, "divider")
+    print(cell.bbox())

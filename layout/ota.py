@@ -1,8 +1,6 @@
-import os
-
 import klayout.db as db
 
-from devices import box, label, mim, mos, res, tap, um, vias
+from devices import box, mim, mos, outlined, res, tap, um, vias, write_alone
 
 # long-channel arrays, A and B per column from the left, dummies at both ends
 COLUMN = 21600
@@ -424,21 +422,12 @@ def finish(cell, ports, labels):
     drawn = cell.bbox()
     dx = 1500 - drawn.left
     cell.transform(db.Trans(db.Vector(dx, 0)))
-    box(cell, "boundary", 0, 0, drawn.right + dx + 1500, drawn.top + 1500)
     ports = {net: b.moved(dx, 0) for net, b in ports.items()}
-    if labels:
-        for net, b in ports.items():
-            label(cell, "m2", b, net)
-    return cell, ports
+    return outlined(cell, db.Box(0, 0, drawn.right + dx + 1500, drawn.top + 1500), ports, labels)
 
 
 if __name__ == "__main__":
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell, ports = draw(layout, labels=True)
-    out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "gds")
-    os.makedirs(out, exist_ok=True)
-    layout.write(os.path.join(out, "ota.gds"))
+    layout, cell, ports = write_alone(draw, "ota")
     print(f"ota {cell.bbox().width() / 1000} x {cell.bbox().height() / 1000} um")
     for net, b in ports.items():
         print(net, b)
