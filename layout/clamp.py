@@ -68,17 +68,17 @@ def draw(layout, labels=False):
     # xm11's lower bus is its drain at vss and its upper bus its source, since lvs swaps the two freely
     x4, y4 = nf.right + 20000, 4580
     y11 = y4 + 2300
-    y8 = y11 + 15930
-    xm11 = transistor(cell, x4 + 3400, y11, "n5", 240, 0.5, 24)
-    xm8 = transistor(cell, x4 + 2600, y8, "n5", 240, 0.5, 24, gate="left")
-    ya = y8 + 16300
+    xm11 = transistor(cell, x4 + 3400, y11, "n5", 240, 0.5, 8)
+    y8 = xm11["diff"].top + 5930
+    xm8 = transistor(cell, x4 + 2600, y8, "n5", 240, 0.5, 8, gate="left")
+    ya = xm8["diff"].top + 6300
     xm9 = transistor(cell, x4 + 5000, ya, "n5", 4, 0.5)
     xm16 = transistor(cell, xm9["box"].right + 1500, ya, "n5", 1, 2)
     xm17 = transistor(cell, xm16["box"].right + 1500, ya, "n5", 4, 0.5)
     xm18 = transistor(cell, xm17["box"].right + 2200, ya, "n5", 4, 0.5)
     yb = ya + 7000
     xm19 = transistor(cell, x4 + 4200, yb, "n5", 1, 20)
-    inner = db.Box(x4, y4, max(xm11["box"].right, xm19["box"].right) + 2100, xm19["d"].top + 2100)
+    inner = db.Box(x4, y4, max(m["box"].right for m in (xm11, xm8, xm18, xm19)) + 2100, xm19["d"].top + 2100)
     iso_taps, _ = isolated_pwell(cell, inner)
     well = grow(inner, -600)
     ring(cell, well, 500, "p", True)
@@ -99,7 +99,7 @@ def draw(layout, labels=False):
     # soft clamp resistors left of the well
     body = 5730 + 6730
     xr = outer.left - 2000 - 460 - body
-    xr45 = res(cell, xr, y8 + 11120, 5.73, 3.6, 2)
+    xr45 = res(cell, xr, xm8["diff"].top + 1120, 5.73, 3.6, 2)
     soft = box(cell, "m2", xr45["b"].left, xm8["d"].top, xm8["d"].right, xm8["d"].top + 4000)
     vias(cell, db.Box(xr45["b"].left, soft.bottom, xr45["b"].right, xr45["b"].top), "m1", "m2")
     a = xr45["a"]
@@ -113,7 +113,7 @@ def draw(layout, labels=False):
     vias(cell, db.Box(well.right - 500, middle.bottom, well.right, middle.top), "m1", "m2")
     xc1 = mim(cell, xc + 200, 8000, 22, 22)
     xc2 = mim(cell, xc + 200, 8000 + 22000 + 3000, 16, 16)
-    vneg_strap = box(cell, "m2", xc, 1500, xc + 6000, xc2["bot"].top)
+    vneg_strap = box(cell, "m2", xc, 1500, xc + 6000, max(xc2["bot"].top, middle.top))
 
     # ports and the vss strap
     ports = {
@@ -172,21 +172,24 @@ def draw(layout, labels=False):
 
     # resistors above the channel
     yt = ych + len(pins) * 1000 + 1000
-    xr1 = res(cell, 2500, yt, 0.69, 550, 20, 1100)
-    xr7 = res(cell, xr1["box"].right + 2000, yt, 0.35, 1100, 40, 700)
-    xr2 = res(cell, xr7["box"].right + 2000, yt, 0.69, 240, 8, 1100)
-    xr3 = res(cell, xr2["box"].right + 2000, yt, 0.35, 1100, 40, 700)
-    xr6 = res(cell, xr3["box"].right + 2000, yt, 0.35, 1100, 40, 700)
+    xr1 = res(cell, 2500, yt, 0.69, 550, 14, 1100)
+    xr7 = res(cell, xr1["box"].right + 2000, yt, 0.35, 1100, 28, 700)
+    xr2 = res(cell, xr7["box"].right + 2000, yt, 0.69, 240, 6, 1100)
+    xr3 = res(cell, xr2["box"].right + 2000, yt, 0.35, 1100, 28, 700)
+    xr6 = res(cell, xr3["box"].right + 2000, yt, 0.35, 1100, 28, 700)
     pins["bias_n"].append(head_pin(cell, xr1["b"]))
     pins["en_bar"].append(res_pin(cell, xr7["a"], "left"))
     pins["vss"].append(res_pin(cell, xr7["b"], "right"))
     pins["gate"].append(head_pin(cell, xr2["a"]))
     pins["replica"].append(head_pin(cell, xr2["b"]))
     pins["replica"].append(res_pin(cell, xr3["a"], "left"))
-    b = res_pin(cell, xr3["b"], "right")
-    pins["vneg"] += [b, stack(cell, centre(b)[0], well.top - 250)]
     pins["gate"].append(res_pin(cell, xr6["a"], "left"))
     pins["main_gate"].append(res_pin(cell, xr6["b"], "right"))
+
+    # vneg drops into the well top clear of every other pin
+    taken = [centre(pin)[0] for group in pins.values() for pin in group]
+    x = next(x for x in range(well.right - 1500, well.left, -500) if all(abs(x - t) > 1500 for t in taken))
+    pins["vneg"] += [res_pin(cell, xr3["b"], "right"), stack(cell, x, well.top - 250)]
     channel(cell, ych, pins)
 
     # vdd to xr1

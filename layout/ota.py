@@ -5,9 +5,10 @@ from devices import box, mim, mos, outlined, res, tap, um, vias, write_alone
 # long-channel arrays, A and B per column from the left, dummies at both ends
 COLUMN = 21600
 ARRAY_X = 4000
-ARRAY_ROWS = [7480 + 4300 * r for r in range(6)]
-LOADS = ["ABBA", "BAAB", "ABBA", "BAAB", "ABBA"]
+ARRAY_ROWS = [14380, 21680, 28980]
+LOADS = ["ABBA", "BAAB"]
 DIVISION = "ABBA"
+LOAD_UNIT, DIVISION_UNIT = 5, 2
 ARRAY_SPINE = {"left": 6500, "right": 8500, "mirror": 10500, "first": 12500}
 LOAD_BAR = {"left": (4300, 4700), "right": (5100, 5500)}
 MIRROR_Y = 34010
@@ -15,7 +16,7 @@ MIRROR_Y = 34010
 # input pair
 PAIR = 10000
 PAIR_X = 5000
-PAIR_ROWS = [46080, 53310]
+PAIR_ROWS = [46080, 59110]
 PAIR_PATTERN = ["ABBA", "BAAB"]
 PAIR_SPINE = {"inp": 1000, "inn": 2000, "left": 3000, "right": 4000, "source_left": 5000,
               "source_right": 6000}
@@ -26,12 +27,12 @@ BAR_Y = {net: 40400 + 700 * i for i, net in enumerate(
 # bias and clamp rows, tracks below the capacitor
 BETA_TOP = 43040
 ALPHA_TOP = 50270
-TRACK = {"pull": 52950, "first": 53650, "sense": 54350, "zero": 55450}
+TRACK = {"pull": 57950, "first": 58650, "sense": 59350, "zero": 60450}
 CORRIDOR = {"first": 71000, "zero": 71850, "sense": 72550, "bias_n": 73250}
-CAPACITOR = (75200, 57750)
-RESISTOR_Y = 63300
-LINE = {"bias_n": (60900, 61300), "vss": (61600, 62000), "sense": (61600, 62000), "vdd": (62300, 62700),
-        "first": (62300, 62700)}
+CAPACITOR = (75200, 62750)
+RESISTOR_Y = 73300
+LINE = {"bias_n": (70900, 71300), "vss": (71600, 72000), "sense": (71600, 72000), "vdd": (72300, 72700),
+        "first": (72300, 72700)}
 
 # side spines
 VDD_LEFT, VSS_LEFT, TAIL_LEFT = 1000, 2100, 3200
@@ -150,11 +151,12 @@ class Bars:
 
 
 def loads(cell, spines):
-    """XM7 and XM8 in five rows, XM9 and XM10 above them, sources on continuous vss lines"""
-    low = tap(cell, db.Box(column(0) - 500, 5900, column(5) + 20640, 6400), "p")
+    """XM7 and XM8 in two rows, XM9 and XM10 above them, sources on continuous vss lines"""
+    low = tap(cell, db.Box(column(0) - 500, ARRAY_ROWS[0] - 1580, column(5) + 20640, ARRAY_ROWS[0] - 1080), "p")
     high = tap(cell, db.Box(column(0) - 500, 32430, column(5) + 20640, 32930), "p")
     for r, y in enumerate(ARRAY_ROWS):
-        units = [place(cell, column(c), y, "n", 2, 20) for c in range(6)]
+        w = LOAD_UNIT if r < len(LOADS) else DIVISION_UNIT
+        units = [place(cell, column(c), y, "n", w, 20) for c in range(6)]
         source = box(cell, "m2", VSS_LEFT, units[0]["s"].bottom, VSS_RIGHT + SIDE, units[0]["s"].top)
         land(cell, VSS_LEFT, span(source), SIDE)
         land(cell, VSS_RIGHT, span(source), SIDE)
@@ -217,8 +219,10 @@ def mirror(cell, spines):
 
 def pair(cell, bars):
     """XM5 (A) and XM6 (B) as a common centroid in an nwell on tail, dummies at the row ends"""
-    box(cell, "nwell", PAIR_X - 500, PAIR_ROWS[0] - 500, PAIR_X + 5 * PAIR + 9465, 60440)
-    well_tap = tap(cell, db.Box(PAIR_X - 300, 59760, PAIR_X + 5 * PAIR + 9270, 60260), "n")
+    box(cell, "nwell", PAIR_X - 500, PAIR_ROWS[0] - 500, PAIR_X + 5 * PAIR + 5135, 70440)
+
+    # the tap runs between the rows, since p-diff must lie within 15 um of an n-tap (LU.3)
+    well_tap = tap(cell, db.Box(PAIR_X - 300, 57530, PAIR_X + 5 * PAIR + 4940, 58030), "n")
     box(cell, "m1", TAIL_LEFT, well_tap.bottom, well_tap.left, well_tap.top)
     vias(cell, db.Box(TAIL_LEFT, well_tap.bottom, TAIL_LEFT + SIDE, well_tap.top), "m1", "m3")
     drop(cell, TAIL_LEFT, BAR_Y["tail"], well_tap.top, SIDE)
@@ -226,21 +230,23 @@ def pair(cell, bars):
     for r, y in enumerate(PAIR_ROWS):
         for k in range(6):
             x = PAIR_X + k * PAIR
-            m = place(cell, x, y, "p", 10, 4, 2)
+            m = place(cell, x, y, "p", 10, 4)
             if k in (0, 5):
                 dummy(cell, m)
+                dummy_top = m["d"].top
                 continue
             gate_net, drain_net, source_net = PAIR_SIDE[PAIR_PATTERN[r][k - 1]]
             gate = stub(cell, m, x + PAIR_SPINE[gate_net] + SPINE)
             drain = extend(cell, m["d"], x + PAIR_SPINE[drain_net], x + PAIR_SPINE[drain_net] + SPINE)
-            for net, line in ((gate_net, gate), (drain_net, drain), (source_net, m["s"])):
+            source = extend(cell, m["s"], x, x + PAIR_SPINE[source_net] + SPINE)
+            for net, line in ((gate_net, gate), (drain_net, drain), (source_net, source)):
                 x_spine = x + PAIR_SPINE[net]
                 land(cell, x_spine, span(line))
                 drop(cell, x_spine, BAR_Y[net], line.top)
                 bars.land(net, x_spine)
     for k in (0, 5):
         x = PAIR_X + k * PAIR
-        strap(cell, {"x": x}, PAIR_ROWS[0] - 780, well_tap.top)
+        strap(cell, {"x": x}, PAIR_ROWS[0] - 780, dummy_top)
         tie(cell, x, well_tap)
 
     # degeneration resistors beside the pair, one pitch apart
@@ -328,12 +334,12 @@ def draw(layout, labels=False):
     drop(cell, x, bias_p.bottom, alpha["XM2"]["d"].top)
 
     # clamp and sense, 5 V pfets in their own well
-    well = db.Box(116500, 45840, 131030, 52000)
+    well = db.Box(116500, 45840, 131030, 57000)
     box(cell, "nwell", well.left, well.bottom, well.right, well.top)
     box(cell, "hvi", well.left, well.bottom, well.right, well.top)
-    xm19 = place(cell, 117500, 47500, "p5", 16, 1, 4)
-    xm15 = place(cell, 124110, 46500, "p5", 20, 1, 4)
-    well_tap = tap(cell, db.Box(130200, 46500, 130700, 51500), "n", hv=True)
+    xm19 = place(cell, 117500, 48500, "p5", 16, 1, 2)
+    xm15 = place(cell, 126770, 46500, "p5", 20, 1, 2)
+    well_tap = tap(cell, db.Box(130200, 46500, 130700, 56500), "n", hv=True)
     box(cell, "m1", well_tap.right, 46500, VDD_RIGHT + SIDE, 47000)
     vias(cell, db.Box(VDD_RIGHT, 46500, VDD_RIGHT + SIDE, 47000), "m1", "m3")
     gate_via(cell, xm19)
@@ -352,9 +358,11 @@ def draw(layout, labels=False):
     for net, x0, x1 in (("pull", 96900, 126400), ("first", CORRIDOR["first"], 111700),
                         ("sense", CORRIDOR["first"], 119900), ("zero", CORRIDOR["zero"], 103400)):
         box(cell, "m2", x0, TRACK[net], x1, TRACK[net] + 400)
-    for net, x, line in (("pull", 96900, pull_beta), ("pull", 126000, xm15["d"]), ("first", 86500, first_mirror),
+    pull_p5 = extend(cell, xm15["d"], 126000)
+    sense_p5 = extend(cell, xm19["d"], xm19["d"].left, 119900)
+    for net, x, line in (("pull", 96900, pull_beta), ("pull", 126000, pull_p5), ("first", 86500, first_mirror),
                          ("first", 111300, first_alpha), ("sense", 101100, sense_beta),
-                         ("sense", 119500, xm19["d"]), ("zero", 103000, zero_beta)):
+                         ("sense", 119500, sense_p5), ("zero", 103000, zero_beta)):
         land(cell, x, (TRACK[net], TRACK[net] + 400))
         land(cell, x, span(line))
         drop(cell, x, line.bottom, TRACK[net] + 400)

@@ -157,12 +157,12 @@ def draw(layout, labels=False):
     # xm7's lower bus is its drain at vss and its upper bus the source to xr3, since lvs swaps the two freely
     x4, y4 = nf.right + 4500, 4580
     y7 = y4 + 2300
-    xm7 = transistor(cell, x4 + 2300, y7, "n5", 240, 0.5, 24)
-    ys = y7 + 16300
+    xm7 = transistor(cell, x4 + 2300, y7, "n5", 240, 0.5, 8)
+    ys = xm7["diff"].top + 6300
     xm8 = transistor(cell, x4 + 3300, ys, "n5", 4, 0.5)
     xm11 = transistor(cell, xm8["box"].right + 1500, ys, "n5", 4, 0.5)
     xm12 = transistor(cell, xm11["box"].right + 2200, ys, "n5", 1, 2)
-    inner = db.Box(x4, y4, xm7["box"].right + 2100, xm8["box"].top + 2300)
+    inner = db.Box(x4, y4, max(m["box"].right for m in (xm7, xm12)) + 2100, xm8["box"].top + 2300)
     iso_taps, _ = isolated_pwell(cell, inner)
     well = grow(inner, -600)
     ring(cell, well, 500, "p", True)
@@ -181,7 +181,7 @@ def draw(layout, labels=False):
 
     # shunt resistor beside the well
     xr = outer.right + 2000
-    yr = y7 + 7120
+    yr = xm7["diff"].top - 2880
     xr3 = res(cell, xr, yr, 5.73, 2, 1)
     low = box(cell, "m2", xm7["d"].left, xm7["d"].top, xr3["b"].right, xm7["d"].top + 4000)
     vias(cell, db.Box(xr3["b"].left, low.bottom, xr3["b"].right, xr3["b"].top), "m1", "m2")
@@ -245,9 +245,9 @@ def draw(layout, labels=False):
 
     # resistors above the channel
     yt = ych + len(pins) * PITCH + 1000
-    xr1 = res(cell, 2500, yt, 0.69, 550, 20, 1100)
-    xr2 = res(cell, xr1["box"].right + 2000, yt, 0.69, 240, 8, 1100)
-    xr4 = res(cell, xr2["box"].right + 2000, yt, 0.35, 3300, 110, 700)
+    xr1 = res(cell, 2500, yt, 0.69, 550, 8, 1100)
+    xr2 = res(cell, xr1["box"].right + 2000, yt, 0.69, 240, 4, 1100)
+    xr4 = res(cell, xr2["box"].right + 2000, yt, 0.35, 3300, 48, 700)
     pins["bias_n"].append(head_pin(cell, xr1["b"]))
     pins["gate"].append(head_pin(cell, xr2["a"]))
     pins["replica"].append(head_pin(cell, xr2["b"]))

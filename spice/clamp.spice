@@ -22,7 +22,7 @@ XR3 replica vneg vss sky130_fd_pr__res_high_po w=0.35 l=1100 $ 1 Mohm bleed, und
 * soft clamp in its own p-well at vneg
 * the series resistor makes the lift close to an exponential of about 1 us, slow enough for the pump ladder to carry its inner nodes along
 * the gate hold sets the ramp of the gate with the driver limit
-XM8 soft gate vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ 5 to 8.5 mA peak
+XM8 soft gate vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9 $ 5 to 8.5 mA peak
 XR4 vss soft_middle vss sky130_fd_pr__res_high_po w=5.73 l=1.8 $ about 340 ohm in two halves, each under 5 V
 XR5 soft_middle soft vss sky130_fd_pr__res_high_po w=5.73 l=1.8 $ second half
 XC1 gate vneg sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF gate hold, bottom plate on vneg
@@ -31,7 +31,7 @@ XC1 gate vneg sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF gate hold, bottom plat
 * its gate follows the soft clamp's through an RC, so it takes over once vneg is near ground
 XR6 gate main_gate vss sky130_fd_pr__res_high_po w=0.35 l=1100 $ 1 Mohm
 XC2 main_gate vneg sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, main clamp on about 1.5 us after the soft one
-XM11 vss main_gate vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ about 30 ohm at ss_cold
+XM11 vss main_gate vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9 $ about 30 ohm at ss_cold
 
 * release while enabled
 * both clamp gates are held at vneg while en is high, since through the bleed alone the main clamp kept conducting for about 2 us after en rose

@@ -9,8 +9,8 @@ XM3 bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 * input pair, body at the common source
 XM4 tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA tail, first unit
 XM17 tail bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
-XM5 left inp source_left tail sky130_fd_pr__pfet_01v8 w=40 l=4 nf=8 ad=5.8 as=6.53 pd=46.32 ps=52.1 $ 160 um2 for offset, weak inversion
-XM6 right inn source_right tail sky130_fd_pr__pfet_01v8 w=40 l=4 nf=8 ad=5.8 as=6.53 pd=46.32 ps=52.1 $ matches XM5
+XM5 left inp source_left tail sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 160 um2 for offset, weak inversion
+XM6 right inn source_right tail sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ matches XM5
 * The degeneration halves the pair's transconductance, so the output side can run at a fifth of the pair
 * current at the same crossover. The output then slews twice as fast from its windup clamp, which holds
 * vneg above -0.7 V when vref is absent at start-up.
@@ -19,8 +19,8 @@ XR5 tail source_right vss sky130_fd_pr__res_high_po w=0.35 l=43 $ matches XR4
 
 * loads with fivefold current division
 * the output side runs at a fifth of the pair current, so the stage transconductance is gm1/5 and the Miller capacitor stays on chip
-XM7 left left vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ ten units, strong inversion for matching
-XM8 right right vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ matches XM7
+XM7 left left vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ four units, strong inversion for matching
+XM8 right right vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ matches XM7
 XM9 mirror left vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 80 um2
 XM10 first right vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 80 um2
 XM11 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.2 uA on 160 um2
@@ -32,13 +32,13 @@ XM14 pull bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 
 * output clamp
 * out hangs one driver threshold below pull, held there by the keeper when the first stage lets go
-XM15 pull out out vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 times below the driver current density, idle in regulation
+XM15 pull out out vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 25 times below the driver current density, idle in regulation
 XM16 out bias_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper, about 0.05 uA
 
 * miller charge clamp
 * a replica of the shunt driver watches out, and once the driver current falls below about 60 nA it feeds the Miller capacitor, so its charge stays near the regulation value during start-up
 * the feed goes to the node between Rz and Cc, where the local loop sees a plain integrator, and the sense node is resistive so the loop has one pole
-XM19 sense out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four times the driver W/L, short to keep out light
+XM19 sense out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ four times the driver W/L, short to keep out light
 XR3 sense vss vss sky130_fd_pr__res_high_po w=0.35 l=3900 $ 3.6 Mohm, threshold about 0.25 uA in XM19
 XM20 zero sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak feed, low gm
 

@@ -29,6 +29,6 @@ XM11 gate hold vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 
 
 * shunt in its own p-well at vneg
 * the source resistor flattens the shunt transconductance at high current
-XM7 vss gate low vneg sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247 ps=267.5 $ 1.6 mA at 0.45 V drain-source, ff_hot
+XM7 vss gate low vneg sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=8 ad=34.8 as=43.5 pd=242.3 ps=302.9 $ 1.6 mA at 0.45 V drain-source, ff_hot
 XR3 low vneg vss sky130_fd_pr__res_high_po w=5.73 l=2 $ about 190 ohm degeneration
 .ends shunt

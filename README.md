@@ -58,11 +58,11 @@ include no schematic core.
 
 | Block | Size (um) | Drawn as |
 |---|---|---|
-| ota | 140.0 x 139.2 | input pair as four units a side on two rows, A B B A over B A A B, in its own nwell on tail with a dummy at each row end; loads as ten units a side in a common-centroid array with dummies; the 60 x 60 um Miller MIM; res_high_po serpentines |
+| ota | 140.0 x 149.2 | input pair as four single 10 um fingers a side on two rows, A B B A over B A A B, in its own nwell on tail with the tap between the rows and a dummy at each row end; loads as four 5 um units a side on two rows in the same pattern, dummies at the row ends; the 60 x 60 um Miller MIM; res_high_po serpentines |
 | divider | 83.3 x 153.8 | sixteen units of two 108 um segments in one row at a 2.41 um pitch, a dummy at each end, R1's units at places 4 and 11 of 14; the feed-forward MIM pair side by side; p-tap ring |
-| shunt | 123.1 x 76.0 | the 5 V shunt and its gate devices in an isolated p-well (deep n-well on vss, p-tap ring on vneg) |
-| clamp | 134.8 x 92.2 | the soft and main clamps and their gate devices in their own isolated p-well, with the gate-hold MIMs |
-| core | 509.2 x 189.8 | the blocks 8 um apart over eight m3 tracks; 96,635 um2 (signoff figure core.area_um2) |
+| shunt | 116.0 x 96.0 | the 5 V shunt as eight 30 um fingers and its gate devices in an isolated p-well (deep n-well on vss, p-tap ring on vneg) |
+| clamp | 134.8 x 140.2 | the soft and main clamps, eight 30 um fingers each, and their gate devices in their own isolated p-well, with the gate-hold MIMs |
+| core | 502.2 x 189.8 | the blocks 8 um apart over eight m3 tracks; 95,288 um2 (signoff figure core.area_um2) |
 
 ![core layout](doc/plots/core_layout.png)
 
