@@ -186,3 +186,13 @@ recorded in the README.
      - serious
      - Planted as tests/faults/pair_well_tap_dropped.patch.
      - faults (core, CI): caught by drc.
+   * - 25
+     - With every finger extracted as its own MOSFET, the resistors as short serpentine legs and their caps, the whole-circuit benches cost twice the schematic's, and CI took 43.3 minutes and 206 CPU-minutes against 30 and about 180.
+     - serious
+     - Fewer, wider fingers in the shunt, clamp and ota arrays with the same W, L and centroids, and longer resistor legs in the shunt and clamp (doc/notes/layout-finger-count.md). trtol 12 in place of 7 (doc/notes/bench-truncation-tolerance.md). Device bypass was tried and rejected (doc/notes/bench-device-bypass.md). The cost is still over its budget and stands in signoff/pending.
+     - The README's cost table, from the clean-clone CI run of commit bcfa681.
+   * - 26
+     - The ota's pair drawn as single 10 um fingers left the lower row 23.7 um from its well tap (LU.3).
+     - minor
+     - The tap runs between the two rows (doc/notes/layout-ota-pair-tap-distance.md).
+     - drc (core, CI).

@@ -60,9 +60,9 @@ include no schematic core.
 |---|---|---|
 | ota | 140.0 x 149.2 | input pair as four single 10 um fingers a side on two rows, A B B A over B A A B, in its own nwell on tail with the tap between the rows and a dummy at each row end; loads as four 5 um units a side on two rows in the same pattern, dummies at the row ends; the 60 x 60 um Miller MIM; res_high_po serpentines |
 | divider | 83.3 x 153.8 | sixteen units of two 108 um segments in one row at a 2.41 um pitch, a dummy at each end, R1's units at places 4 and 11 of 14; the feed-forward MIM pair side by side; p-tap ring |
-| shunt | 116.0 x 96.0 | the 5 V shunt as eight 30 um fingers and its gate devices in an isolated p-well (deep n-well on vss, p-tap ring on vneg) |
-| clamp | 134.8 x 140.2 | the soft and main clamps, eight 30 um fingers each, and their gate devices in their own isolated p-well, with the gate-hold MIMs |
-| core | 502.2 x 189.8 | the blocks 8 um apart over eight m3 tracks; 95,288 um2 (signoff figure core.area_um2) |
+| shunt | 112.5 x 134.8 | the 5 V shunt as eight 30 um fingers and its gate devices in an isolated p-well (deep n-well on vss, p-tap ring on vneg) |
+| clamp | 134.8 x 150.2 | the soft and main clamps, eight 30 um fingers each, and their gate devices in their own isolated p-well, with the gate-hold MIMs |
+| core | 498.6 x 189.8 | the blocks 8 um apart over eight m3 tracks; 94,614 um2 (signoff figure core.area_um2) |
 
 ![core layout](doc/plots/core_layout.png)
 
@@ -72,56 +72,53 @@ deep n-well diode, so the token well junctions that the ratings check needs stan
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit ad2067d, the first with the core
-drawn. Every whole-circuit row simulated the extracted core with the rest of the circuit on schematic
-transistors (the sign-off's table still says "schematic", as the pump and clock driver are not drawn).
-Two values in a cell are the two loads (0 and 100 uA) or the two runs of a deck. In that run the enable
-deck was ended by its 10 minute time limit at every corner, so forward_enable, stress_enable and
-vref_absent were not measured and the run ended SIGNOFF FAIL; the limit is now 25 minutes, and those
-three rows are given from the clean-clone run of commit f1b4874, whose spec group ended OPEN in 30.7
-minutes (its faults group had not finished when this was written). Rows marked pending stand in
-`signoff/pending` with their reasons.
+The figures below come from the clean-clone run of `.ci/run` on commit bcfa681, with the core drawn as it
+is now (fewer, wider fingers and longer resistor legs). Every whole-circuit row simulated the extracted core
+with the rest of the circuit on schematic transistors (the sign-off's table says "schematic", as the pump and
+clock driver are not drawn). That run used ngspice's default trtol of 7, since changed to 12
+(doc/notes/bench-truncation-tolerance.md), and aimed the planted pump fault at the stability bench, which the
+sign-off did not count as caught (doc/notes/fault-pump-target.md), so it ended SIGNOFF FAIL on the faults
+group alone; the fault is aimed at vout_typical again. Two values in a cell are the two loads (0 and 100 uA)
+or the two runs of a deck. Rows marked pending stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| vout_typical, vout (V) | -6.15 to -5.85 | -5.993 / -5.993 | -5.998 / -5.997 | -5.981 / -5.980 | met |
-| vout_mismatch, 5 samples at tt (V) | -6.15 to -5.85 | -6.014 to -5.964 |  |  | met |
-| load_regulation (mV) | 40 | 0.22 | 1.10 | 0.36 | met |
-| residual_slope (mV/us) | stretch | -0.08 / -0.15 | 0.87 / 1.48 | 0.15 / 0.27 | printed |
-| supply_current (mA) | 4 | 3.968 |  |  | met |
-| phase_margin, 0 uA / 100 uA / tester (deg) | 45 | 81.6 / 83.8 / 67.5 | 81.2 / 81.7 / 72.2 | 83.4 / 84.9 / 65.4 | met |
+| vout_typical, vout (V) | -6.15 to -5.85 | -5.992 / -5.992 | -5.998 / -5.997 | -5.980 / -5.980 | met |
+| vout_mismatch, 5 samples at tt (V) | -6.15 to -5.85 | -6.018 to -5.974 |  |  | met |
+| load_regulation (mV) | 40 | 0.37 | 1.11 | 0.27 | met |
+| residual_slope (mV/us) | stretch | -0.11 / -0.14 | 1.05 / 1.59 | 0.24 / 0.35 | printed |
+| supply_current (mA) | 4 | 3.969 |  |  | met |
+| phase_margin, 0 uA / 100 uA / tester (deg) | 45 | 83.7 / 85.5 / 71.2 | 83.0 / 82.3 / 75.5 | 85.3 / 86.7 / 68.6 | met |
 | disabled, 100 uA in / out (mV) | +-20 | 4.7 / -2.8 | 4.0 / -3.1 | 4.7 / -3.0 | met |
-| pump_rout (kohm) | 25 |  | 25.9 |  | pending |
-| floor_regulation (V) | -6.5 | -5.993 | -6.001 | -5.983 | met |
-| floor_pump (V) | -6.5 | -4.45 | -4.38 | -4.68 | met |
-| vref_absent (V), run of f1b4874 | -0.7 | -0.62 | -0.51 | -0.20 | met |
+| pump_rout (kohm) | 25 |  | 25.5 |  | pending |
+| floor_regulation (V) | -6.5 | -5.993 | -6.001 | -5.982 | met |
+| floor_pump (V) | -6.5 | -4.45 | -4.40 | -4.70 | met |
+| vref_absent (V) | -0.7 | -0.58 | -0.51 | -0.20 | met |
 | forward, regulation (V) | 0.1 | 0.45 | 0.33 | 0.56 | pending |
 | forward, pump (V) | 0.1 | 0.89 | 0.89 | 0.81 | pending |
 | forward, disabled (V) | 0.1 | 0.51 | 0.32 | 0.61 | pending |
-| forward, enable (V), run of f1b4874 | 0.1 | 0.97 | 0.99 | 0.96 | pending |
+| forward, enable (V) | 0.1 | 0.97 | 0.99 | 0.96 | pending |
 | stress, regulation (share of rating) | 1.0 | 1.05 | 0.92 | 1.16 | pending |
 | stress, pump | 1.0 | 1.05 | 0.93 | 1.16 | pending |
 | stress, disabled | 1.0 | 1.05 | 0.92 | 1.16 | pending |
-| stress, enable, run of f1b4874 | 1.0 | 0.97 / 0.98 | 0.87 / 0.87 | 1.07 | pending |
+| stress, enable | 1.0 | 0.97 / 0.97 | 0.87 / 0.87 | 1.07 | pending |
 | core_vout, extracted core alone (V) | -6.15 to -5.85 | -5.992 / -5.992 | -6.001 / -6.000 | -5.982 / -5.982 | met (signoff/core.toml) |
+| vout_3sigma, 40 seeds at tt (V) | -6.075 to -5.925 | -6.045 to -5.945 |  |  | met (stretch) |
 | tester_rout, startup, model_agreement, floor_startup | | | | | pending: no tester or model yet |
 
-The stretch row vout_3sigma was not measured in that run, as its bench printed two values a sample where a
-statistic takes one. It now prints the loaded output as vout_dc, and the run of f1b4874 gave -6.031 to
--5.949 V as mean and 3 sigma over 40 seeds, met. The two layout checks and the
-planted layout fault (the input pair's well tap left out) passed: DRC and LVS of the core, and the fault
-caught by DRC. The planted circuit fault was caught as before.
+The two layout checks and the planted layout fault (the input pair's well tap left out) passed: DRC and
+LVS of the core, and the fault caught by DRC.
 
-Schematic against extracted core, same benches (CI runs of commits cb345af and ad2067d):
+Schematic against extracted core, same benches (CI runs of commits cb345af and bcfa681):
 
 | Figure | Corner | Schematic | Extracted | Margin to the row |
 |---|---|---|---|---|
-| vout at 0 / 100 uA (V) | tt | -5.992 / -5.992 | -5.993 / -5.993 | 142 mV |
+| vout at 0 / 100 uA (V) | tt | -5.992 / -5.992 | -5.992 / -5.992 | 142 mV |
 | | ss_cold | -6.005 / -6.003 | -5.998 / -5.997 | 148 mV |
-| | ff_hot | -5.971 / -5.970 | -5.981 / -5.980 | 121 mV |
-| phase margin, worst case (deg) | tt | 63.8 | 67.5 | 22.5 |
-| | ss_cold | 69.7 | 72.2 | 27.2 |
-| | ff_hot | 60.2 | 65.4 | 20.4 |
+| | ff_hot | -5.971 / -5.970 | -5.980 / -5.980 | 120 mV |
+| phase margin, worst case (deg) | tt | 63.8 | 71.2 | 26.2 |
+| | ss_cold | 69.7 | 75.5 | 30.5 |
+| | ff_hot | 60.2 | 68.6 | 23.6 |
 | disabled, worst (mV) | tt | 4.1 | 4.7 | 15.3 |
 | | ss_cold | 4.0 | 4.0 | 16.0 |
 | | ff_hot | 5.2 | 4.7 | 15.3 |
@@ -129,7 +126,7 @@ Schematic against extracted core, same benches (CI runs of commits cb345af and a
 No figure moved by more than its margin. The wire loads that the schematic estimated are gone from the
 drawn blocks, and the extracted capacitance replaces them.
 
-The pump bench's two points lie where the pump's current saturates at ss_cold, so pump_rout reads 25.9
+The pump bench's two points lie where the pump's current saturates at ss_cold, so pump_rout reads 25.5
 kohm against 25. Forward bias is set by the falling nodes of stage 6 dipping under the stiff output, and
 stress by the boost phases, which the pump's boost capacitors pull under vss
 (doc/notes/clkdrv-boost-undershoot.md). Wider boost output nfets, tried three times, brought it to 1.06 at
@@ -144,34 +141,31 @@ The plot shows vneg over the two regulation transients at tt of the schematic CI
 
 ## Simulation cost
 
-With the extracted core the cost doubled and misses its budget: the regulation transients of the CI run of
-commit ad2067d read 124 to 140 CPU-s per simulated microsecond (the bench's cpu_s_per_us), the pump bench
-took 17 to 18 minutes a run and the enable deck over 10 minutes a corner. The extracted core holds 634
-devices and 1,454 capacitors, against about 100 devices in the schematic core, and its long resistors come
-as many short segments. The sign-off's time limits were raised to twice these runs (regulation 25,
-disabled 12, enable 25, pump 40 minutes). The table below is from the schematic CI run and is kept until
-the next whole run is timed.
+The whole circuit misses its CPU budget with the core extracted. The clean-clone run of commit bcfa681 took
+49.0 minutes on this machine's 8 cores and 290 CPU-minutes of user time, against CI's aim of 30 minutes and
+about 180 CPU-minutes (so that a 2-core machine stays inside CI's 120 minutes). Its regulation transients
+read 160 to 205 CPU-s per simulated microsecond, against the budget of 75. A model helper's light runs shared
+the cores for part of that time.
 
-On the schematic, a whole-circuit microsecond cost 67.8 CPU-s at tt: the 100 uA regulation transient of commit 7112233, cut to
-1 us, with one other simulation on the 8 cores. The budget is 75. The table gives the ngspice CPU time of each
-bench's runs in the CI run above.
-
-| Bench | Runs | Simulated per run (us) | CPU per run (min) | CPU per simulated us (s) | CPU in all (min) |
+| Bench | Runs | Simulated per run (us) | Minutes per run | CPU per simulated us (s) | Minutes in all |
 |---|---|---|---|---|---|
-| regulation | 3 corners, 5 samples | 2 fit, 2 x 2 on transistors | 5.5 to 6.3 | 55 to 63 | 49.2 |
-| stability | 3 corners | 2 fit, then AC | 1.6 to 1.8 | 48 to 54, fit only | 5.2 |
-| disabled | 3 corners | 4.9 | 2.3 to 2.5 | 28 to 31, clocks stopped after 0.3 us | 7.2 |
-| enable | 3 corners | 2 and 3 | 3.1 to 3.2 | 37 to 38 | 9.5 |
-| pump | 3 corners (the tester's three 1.80 V points simulate nothing yet) | 8.4 | 8.7 to 9.3 | 62 to 66 | 27.0 |
-| fault, regulation at tt | 1 | 6 | 6.2 | 62 | 6.2 |
-| all | | | | | 104.3 |
+| pump | 3 corners (the tester's three 1.80 V points simulate nothing yet) | 8.4 | 28 to 30 | 194 to 207 | 88 |
+| regulation | 3 corners, 5 samples | 2 fit, 2 x 2 on transistors | 13 to 15 | 58 to 84 fit, 160 to 205 | 117 |
+| enable | 3 corners | 2 and 3 | 14 to 15 | | 43 |
+| disabled | 3 corners | 4.9, clocks stopped after 0.3 us | 7 to 8 | | 22 |
+| stability | 3 corners | 2 fit, then AC | 2 to 3 | 62 to 84, fit only | 7 |
+| loopdc | 3 corners, 40 samples | DC | under 0.1 | | 3 |
 
-The whole of `.ci/run` took 23.2 minutes on this machine's 8 cores, with nothing else running. A later clean-clone
-run of commit f101489 (same circuit, later documents) ended with the same verdict in 24.0 minutes and
-114 CPU-minutes of user time, with three light layout checks running beside it for part of the time. An earlier
-run of the same benches, which shared the cores with three other simulations for part of its time, took
-28.9 minutes and 143.7 CPU-minutes, and its longest runs (regulation 10.4, pump 10.7 CPU-minutes) set the
-sign-off's time limits at twice those.
+A run's minutes are its wall time, one ngspice thread each, from the run folders. The spec group took 46.3
+minutes, and the pump runs, which the sign-off started last, set its end.
+
+The extracted core first held 190 MOSFETs, 439 resistor segments and 1,459 capacitors, against 49 devices in
+the schematic core, and doubled the cost. It now holds 108 MOSFETs, 317 segments and 1,089 capacitors: a 1 us
+slice of the 0 uA regulation deck at tt, run two at a time, took 124 CPU-s against 155 with the first drawing
+(doc/notes/layout-finger-count.md). The schematic core ran the same slice in half that. Since that CI run
+trtol is 12, which took 14% off the same slice (doc/notes/bench-truncation-tolerance.md), and the pump bench
+is listed first. The time limits are twice the runs above (pump 60, regulation 30, enable 30, disabled 16,
+stability 6, loopdc 1 minute). The budget stays an open item in signoff/pending.
 
 ## Use
 
