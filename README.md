@@ -145,7 +145,9 @@ The whole circuit misses its CPU budget with the core extracted. The clean-clone
 49.0 minutes on this machine's 8 cores and 290 CPU-minutes of user time, against CI's aim of 30 minutes and
 about 180 CPU-minutes (so that a 2-core machine stays inside CI's 120 minutes). Its regulation transients
 read 160 to 205 CPU-s per simulated microsecond, against the budget of 75. A model helper's light runs shared
-the cores for part of that time.
+the cores for part of that time. The clean-clone run of commit 92c9e8a (trtol 12) ended SIGNOFF OPEN in
+58.6 minutes and 274 CPU-minutes, with two pump runs and a helper's model runs beside it for most of its time,
+so its times are not a measure of the change.
 
 | Bench | Runs | Simulated per run (us) | Minutes per run | CPU per simulated us (s) | Minutes in all |
 |---|---|---|---|---|---|
@@ -163,8 +165,8 @@ The extracted core first held 190 MOSFETs, 439 resistor segments and 1,459 capac
 the schematic core, and doubled the cost. It now holds 108 MOSFETs, 317 segments and 1,089 capacitors: a 1 us
 slice of the 0 uA regulation deck at tt, run two at a time, took 124 CPU-s against 155 with the first drawing
 (doc/notes/layout-finger-count.md). The schematic core ran the same slice in half that. Since that CI run
-trtol is 12, which took 14% off the same slice (doc/notes/bench-truncation-tolerance.md), and the pump bench
-is listed first. The time limits are twice the runs above (pump 60, regulation 30, enable 30, disabled 16,
+trtol is 12, which took 14% off the same slice (doc/notes/bench-truncation-tolerance.md). Listing the pump
+bench first in the configuration did not make the sign-off start its runs first. The time limits are twice the runs above (pump 60, regulation 30, enable 30, disabled 16,
 stability 6, loopdc 1 minute). The budget stays an open item in signoff/pending.
 
 ## Use
