@@ -2,15 +2,16 @@
 
 With the loop closed the load is raised until tap_pad reads 0.1 V, which shows that the pump has left
 regulation. The load is then held, test_open rises, and after one window the load steps up by a quarter. Both
-points are read over the last 0.4 us of their windows, and ratings are judged from 0.2 us. Run as
-`python3 -m maiwell.pump`.
+points are read over the last 0.4 us of their windows, and ratings are judged from 0.2 us. The tester's
+procedure (maiwell.tester) screens the tap_pad readings of the same run, and tester_error compares its output
+resistance with the bench's own fit from vneg. Run as `python3 -m maiwell.pump`.
 """
 
 import sys
 
 import numpy as np
 
-from . import measure, netlist, ratings, sim
+from . import measure, netlist, ratings, sim, tester
 
 RAMP = 2e-6
 OPENED = 2.4e-6
@@ -18,33 +19,39 @@ WINDOW = 3e-6
 READ = 0.4e-6
 STEP = 1.25
 TAP_LEVEL = 0.1
+SEARCH_START = 20e-9
 
 
-def tester(first_load, rate, vdd):
+def search_load(first_load, rate, vdd):
     """The tester's load: a ramp that stops once tap_pad reads the search level or the loop is opened, then one step."""
     stepped = OPENED + WINDOW
     return f"""
 cramp ramp 0 1
 rramp ramp 0 1e12
-bramp 0 ramp i = {rate:.4g} * (time > 20n ? 1 : 0) * 0.5 * (1 - tanh((v(tap_pad) - {TAP_LEVEL}) / 2m)) * 0.5 * (1 - tanh((v(test_open) - {vdd / 2:.4g}) / 50m))
+bramp 0 ramp i = {rate:.4g} * (time > {SEARCH_START:g} ? 1 : 0) * 0.5 * (1 - tanh((v(tap_pad) - {TAP_LEVEL}) / 2m)) * 0.5 * (1 - tanh((v(test_open) - {vdd / 2:.4g}) / 50m))
 vscale scale 0 pwl(0 1 {stepped:g} 1 {stepped + 10e-9:g} {STEP})
 bload 0 vneg i = v(ramp) * v(scale)
 .ic v(ramp)={first_load:.6g}
 """
 
 
+def readings(time, waves, first_load, load):
+    """The tester's readings of the run: the search's start and end with the loop closed, then both windows."""
+    tap = waves["tap_pad"]
+    closed = [(first_load, False, float(np.interp(SEARCH_START, time, tap))),
+              (load, False, float(np.interp(OPENED - 10e-9, time, tap)))]
+    opened = [(level_load, True, measure.average(time, tap, end - READ, end))
+              for level_load, end in ((load, OPENED + WINDOW), (STEP * load, OPENED + 2 * WINDOW))]
+    return closed + opened
+
+
 def pump(setting):
-    if sim.tester_point(setting):
-        # the sign-off refuses a command that never reads its netlist
-        setting.cells.read_text()
-        print(f"note: {setting.corner} at {setting.vdd:g} V is the tester's point; the tester procedure is not written, so nothing is simulated")
-        return
     voc, resistance = sim.pump_estimate(setting.process, setting.vdd)
     expected = (voc - 5.3) / resistance
     first_load, rate = 0.5 * expected, 1.5 * expected / RAMP
     stop = OPENED + 2 * WINDOW
     opening = f"pwl(0 0 {OPENED:g} 0 {OPENED + 10e-9:g} {{vdd}})"
-    body = sim.sources(cload="20p", test_tap="{vdd}", test_open=opening) + tester(first_load, rate, setting.vdd)
+    body = sim.sources(cload="20p", test_tap="{vdd}", test_open=opening) + search_load(first_load, rate, setting.vdd)
     point = sim.operating_point(setting, voc, resistance, first_load, "pump_dc", cload="20p", test_tap="{vdd}")
     deck = sim.write_deck(setting, "pump", body)
     body += sim.initial_conditions(sim.pump_start(deck, point["vneg"]) | point)
@@ -61,6 +68,12 @@ def pump(setting):
     loads = [load, STEP * load]
     levels = [measure.average(time, vneg, end - READ, end) for end in (OPENED + WINDOW, stop)]
     voc_fit, rout = measure.thevenin((loads[0], levels[0]), (loads[1], levels[1]))
+    try:
+        screened = tester.screen(readings(time, waves, first_load, load))
+    except tester.TesterError as error:
+        # the pump's own rows still stand; tester_error is left unprinted, so its row fails
+        print(f"note: the tester procedure refused this run's readings: {error}")
+        screened = None
     forward, stress = ratings.measure(netlist.flatten(deck), waves, sim.SETTLE)
     print(f"load_search = {load * 1e6:.5g}")
     print(f"tap_search = {float(waves['tap_pad'][crossed[0]]):.4g}")
@@ -68,6 +81,12 @@ def pump(setting):
     print(f"vout_loads = {levels[1]:.5g}")
     print(f"rout = {rout / 1e3:.5g}")
     print(f"vth = {voc_fit:.5g}")
+    if screened:
+        print(f"rout_tester = {screened.rout / 1e3:.5g}")
+        print(f"nvdd_tester = {screened.nvdd:.5g}")
+        print(f"tester_error = {abs(screened.rout - rout) / rout * 100:.4g}")
+        verdict = "pass" if screened.passed else f"fail ({'; '.join(screened.reasons)})"
+        print(f"note: the tester's verdict is {verdict}")
     print(f"vout_min = {float(np.min(vneg[time >= OPENED])):.6g}")
     print(ratings.report(forward, stress))
     (setting.folder / "pump.raw").unlink()

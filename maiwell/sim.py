@@ -49,18 +49,6 @@ class Setting:
             raise BenchError(f"the sign-off's settings are missing or garbled: {error}") from None
 
 
-def tester_point(setting):
-    """Whether the run is one of the tester's points, which the sign-off names in the header's first line
-    ("* tt vdd=1.8") because the tester's row moves the supply of every corner to 1.80 V."""
-    try:
-        first = setting.header.read_text().split("\n", 1)[0]
-    except OSError as error:
-        raise BenchError(f"can't read the header: {error}") from None
-    if not first.startswith("* "):
-        raise BenchError(f"the header's first line does not name the run: {first!r}")
-    return "vdd=" in first
-
-
 def pump_estimate(process, vdd):
     """Open-circuit magnitude and output resistance expected of the pump, to place loads and starts.
 

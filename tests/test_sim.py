@@ -43,22 +43,3 @@ def test_sources_swaps_the_top_cell():
             sim.sources()
         finally:
             sim.FIXTURE = original
-
-
-def point(tmp_path, first_line):
-    header = tmp_path / "header.spice"
-    header.write_text(first_line + "\n.temp 27\n")
-    return SimpleNamespace(header=header)
-
-
-def test_tester_point_from_the_header(tmp_path):
-    assert sim.tester_point(point(tmp_path, "* ss_cold vdd=1.8"))
-    assert not sim.tester_point(point(tmp_path, "* ss_cold"))
-    assert not sim.tester_point(point(tmp_path, "* tt sample 3"))
-
-
-def test_tester_point_of_a_garbled_or_missing_header_fails(tmp_path):
-    with pytest.raises(sim.BenchError):
-        sim.tester_point(point(tmp_path, ".lib sky130.lib.spice tt"))
-    with pytest.raises(sim.BenchError):
-        sim.tester_point(SimpleNamespace(header=tmp_path / "missing.spice"))
