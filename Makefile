@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all test signoff check sim blocks crossings plots clean
+.PHONY: all test signoff check sim blocks crossings plots model-startup model-load-step model-runs clean
 
 # block decks, each block's shortest first, and the corners that cross the sign-off's own
 BLOCK_DECKS := clkdrv_tb pump_tb core_tb core_disable_tb tapsw_tb
@@ -52,6 +52,22 @@ blocks: build/corners/tt.spice
 
 crossings: build/corners/tt.spice
 	status=0; for deck in $(BLOCK_DECKS); do $(PYTHON) -m maiwell.blocks benches/blocks/$$deck.sp $(CROSSINGS) || status=1; done; exit $$status
+
+# the model's start-up and load step at the three corners, each with the parameters of that corner's model
+# bench; a corner whose run folder already holds them is not simulated again
+MODEL_RUNS ?= build/model-runs
+
+model-runs:
+	for corner in $(CORNERS); do \
+		test -f $(MODEL_RUNS)/$$corner/spec/model/$$corner/model_parameters.json || \
+		$(SIGNOFF) sim signoff/maiwell.toml model --corner $$corner --samples 0 --out $(MODEL_RUNS)/$$corner || exit 1; \
+	done
+
+model-startup: model-runs
+	$(PYTHON) -m maiwell.modelplot startup $(MODEL_RUNS) doc/plots/model_startup.png
+
+model-load-step: model-runs
+	$(PYTHON) -m maiwell.modelplot load_step $(MODEL_RUNS) doc/plots/model_load_step.png
 
 # the committed layout plot
 plots: build/gds/core.gds

@@ -196,3 +196,23 @@ recorded in the README.
      - minor
      - The tap runs between the two rows (doc/notes/layout-ota-pair-tap-distance.md).
      - drc (core, CI).
+   * - 27
+     - A tester that opens the loop before forcing a load drives vneg towards -11 V and overstresses the shunt, clamp and last MIM pairs, as this revision has no hardware floor.
+     - serious
+     - The tester procedure refuses that order, readings out of order or range and any reading past -6.5 V, and the datasheet states the order.
+     - tests/test_tester.py; tester_rout at the three 1.80 V points (CI, pending until measured).
+   * - 28
+     - The pump bench's search, a continuous load ramp, carries tap_pad on to 0.22 V at tt after it stops at 0.1 V, outside the procedure's first window of 0.05 to 0.2 V.
+     - minor
+     - The window is 0.05 to 0.3 V; from 0.3 V a step of a quarter still keeps vneg under -0.5 V for parts of 7 to 25 kohm.
+     - tests/test_tester.py (the bench's readings from a synthetic waveform); pump bench (CI).
+   * - 29
+     - The model's start-up is slower than the extracted core's and its dip differs by corner (ff_hot: core -6.254 V, model -5.982 V), since the Miller charge clamp's release is not modelled, so floor_startup from the model is not a bound on the core.
+     - moderate
+     - None yet; a back-calculation variant was tried and not kept (doc/notes/model-startup-windup.md).
+     - model bench (CI): startup, model_agreement and floor_startup.
+   * - 30
+     - ngspice's Verilator shim frees its context at setup, so a d_cosim model never advances; vlnggen names the library only for a source ending in .v.
+     - serious
+     - The model bench builds from a copy of the shim that keeps the context, and compiles through a link named maiwell.v (doc/notes/model-dcosim-context.md, model-vlnggen-name.md).
+     - model bench (CI); tests/test_model.py.

@@ -104,7 +104,7 @@ or the two runs of a deck. Rows marked pending stand in `signoff/pending` with t
 | stress, enable | 1.0 | 0.97 / 0.97 | 0.87 / 0.87 | 1.07 | pending |
 | core_vout, extracted core alone (V) | -6.15 to -5.85 | -5.992 / -5.992 | -6.001 / -6.000 | -5.982 / -5.982 | met (signoff/core.toml) |
 | vout_3sigma, 40 seeds at tt (V) | -6.075 to -5.925 | -6.045 to -5.945 |  |  | met (stretch) |
-| tester_rout, startup, model_agreement, floor_startup | | | | | pending: no tester or model yet |
+| tester_rout, startup, model_agreement, floor_startup | | | | | not built in that revision; see Tester and Model |
 
 The two layout checks and the planted layout fault (the input pair's well tap left out) passed: DRC and
 LVS of the core, and the fault caught by DRC.
@@ -138,6 +138,95 @@ in the design.
 The plot shows vneg over the two regulation transients at tt of the schematic CI run of commit cb345af, drawn by
 `python3 -m maiwell.plot` from the bench's saved traces (schematic). The band is the pump's ripple of about
 0.5 mV on 2 nF. `make sim` draws the same plot from a fresh run.
+
+## Tester
+
+maiwell/tester.py holds the wafer tester's procedure at 1.80 V. With test_open low the load is raised until
+tap_pad reads about 0.1 V (0.05 to 0.3 V accepted), test_open rises with that load held, and the load steps
+up. vneg is read as 7 tap_pad - 6 vref, the two open-loop points give N VDD and the output resistance, and a
+part fails on an output resistance over 25 kohm or when N VDD less 100 uA times it is under 6.0 V. The
+procedure refuses readings that open the loop with no load or before the search, that run out of order,
+that leave -6.0 to -0.5 V with the loop open, or that pass -6.5 V. `python3 -m maiwell.tester READINGS.csv`
+screens a file of readings (columns load_uA, test_open, tap_pad_V), and tests/test_tester.py checks it on
+synthetic parts with known answers and on refused files.
+
+The pump bench hands its own tap_pad readings to the same procedure and prints rout_tester, nvdd_tester and
+tester_error against its fit from vneg. Put through the procedure offline, the waveforms of a `signoff sim`
+pump run at tt gave 18.6 kohm against the bench's 19.2 kohm, a tester_error of 2.8% (extracted core). The
+three 1.80 V points have not run in CI yet.
+
+## Model
+
+model/maiwell.sv is a real-number SystemVerilog model of the regulated output, integrated in fixed steps of
+5 ns (Verilator --timing). Its equations, with every parameter a module parameter set by Verilator -G:
+
+| Part | Equation |
+|---|---|
+| pump | Thevenin source: vneg_open = -vth_fit with en high, 0 V with en low, behind rout_fit |
+| divider | tap = vref + (vneg - vref) * divider_ratio, current (vref - vneg) / divider_resistance into vneg |
+| ota | rate = 2 pi ota_gbw (tap - ota_offset - (miller - middle) / ota_gain), limited to +-ota_slew; the Miller state integrates rate between ota_low and ota_high; ctl = miller + rate / (2 pi ota_zero), clamped alike |
+| shunt | gm (threshold - ctl), from 0 to its driver limit, while en is high and vneg is under vss |
+| sensor | 2 nF, 100 uA into vneg when the load input is high |
+
+The ota's zero is the nulling resistor's: with the pole alone the model's loop had 13 degrees of margin
+and rang (doc/notes/model-ota-zero.md). Its ports are one input vector (en, load) and one output vector,
+vneg as a signed code of 1 mV, since vlnggen reorders ports. model/maiwell.sp runs it through d_cosim
+(adc_bridge in, dac_bridge out, the code summed back to volts), from every node at ground with en rising at
+20 ns.
+
+`python3 -m maiwell.model` is the model bench (signoff/maiwell.toml), run as a command bench with the core
+extracted. At each corner it runs the core
+alone with vneg forced, as the fixture drives it (vref 1.0 V through 100 ohm, en high, test_open low): a
+coarse and a fine DC sweep give the divider, the ota's gain, offset and clamp levels and the shunt's line
+and limit; an AC run at 80% of the ota's swing gives its gain-bandwidth and zero; a step of vneg by -1.4 V
+gives its slew rate over 1 to 4 us. The pump fit of the regulation bench gives vth_fit and rout_fit. The
+extraction functions are in maiwell/extraction.py. The bench compiles the model with these figures, runs its
+start-up for 400 us and the whole circuit at 100 uA as the regulation bench does (the last 0.5 us of 2 us on
+transistors), and prints every parameter and startup, vout_min, vout_model, vout_tran and model_error.
+
+Two d_cosim traps are handled in the bench: the installed Verilator shim frees its context at setup, so the
+model never advanced (doc/notes/model-dcosim-context.md), and vlnggen names the library only after a
+source ending in .v (doc/notes/model-vlnggen-name.md).
+
+The figures below come from `signoff sim signoff/maiwell.toml model` runs at each corner on this revision,
+not from a CI run (model for the model's figures, extracted core for vout_tran and the block runs).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vth_fit (V), rout_fit (kohm) | 9.206, 9.820 | 7.768, 8.472 | 9.747, 7.842 |
+| divider_ratio, divider_resistance (kohm) | 0.14298, 704.3 | 0.14300, 583.3 | 0.14296, 834.9 |
+| ota_gain (DC, 20 to 80% of the swing), ota_ac_gain | 3092, 661 | 1353, 475 | 6090, 903 |
+| ota_offset (mV) | 0.149 | -1.338 | 1.814 |
+| ota_gbw, ota_zero (kHz) | 23.06, 11.13 | 26.50, 16.40 | 19.56, 8.00 |
+| ota_slew (V/us) | 0.0397 | 0.0246 | 0.0253 |
+| ota_low, ota_high (V) | 0.0067, 0.893 | 0.0060, 0.581 | 0.0078, 1.234 |
+| shunt_gm (mA/V), shunt_threshold (V), shunt_limit (mA) | 4.839, 0.799, 2.730 | 5.011, 0.498, 2.507 | 4.409, 1.124, 2.800 |
+| startup (us) | 61.23 | 66.25 | 79.2 |
+| vout_min (V) | -6.354 | -6.282 | -5.982 |
+| vout_model, vout_tran (V) | -5.992, -5.9920 | -6.001, -5.9966 | -5.982, -5.9796 |
+| model_error (mV) | 0.02 | 4.37 | 2.44 |
+| CPU of the bench (min), of it pump fit and transistors (s) | 11.4, 177 and 463 | 5.9, 106 and 221 | 11.1, 172 and 446 |
+
+The model's start-up is slower than the extracted core's at every corner, and its dip is deeper at tt and
+ss_cold but missing at ff_hot, where the core alone dips to -6.254 V: the Miller charge clamp's release is
+not modelled (doc/notes/model-startup-windup.md).
+
+`make model-startup` and `make model-load-step` draw the model's start-up and a load step from 0 to 100 uA
+and back at the three corners to doc/plots/model_startup.png and doc/plots/model_load_step.png
+(maiwell/modelplot.py), with the parameters of each corner's model bench run under build/model-runs/, which
+they run with `signoff sim` where it is missing (MODEL_RUNS= points them at other runs).
+
+![model start-up](doc/plots/model_startup.png)
+
+![model load step](doc/plots/model_load_step.png)
+
+In the load step the model's vneg rises by 55, 62 and 52 mV (tt, ss_cold, ff_hot) when 100 uA is switched
+on and falls by 56, 63 and 52 mV when it is switched off, and comes back within 1 mV of its settled value in
+53 and 88 us at tt, 38 and 41 us at ss_cold and 69 and 75 us at ff_hot, the slow tail of the mode near the
+ota's zero. The settled output moves by under 1.5 mV with the load, as on transistors.
+
+The bench's CPU time above is the whole command with one other simulation or more on the 8 cores; the block
+runs of the core take about 15 s, the model's compile about 10 s and its 400 us run under a second.
 
 ## Simulation cost
 
@@ -185,6 +274,12 @@ Draw and judge the core alone (DRC, LVS, extraction and core_vout take about 15 
     make build/gds/core.gds
     signoff run signoff/core.toml
 
+Draw the model's start-up and load step at the three corners (the model bench runs where its parameters are
+missing, about 10 CPU-minutes a corner):
+
+    make model-startup
+    make model-load-step
+
 Run the tests of the measurement code and the whole sign-off, as CI does:
 
     make check
@@ -200,7 +295,8 @@ off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/
 | spice/ | one hand-written subcircuit per block; pump, core and maiwell are the parents |
 | layout/ | klayout.db scripts that draw the core, and the plot script |
 | benches/ | whole-circuit ngspice decks and block decks (benches/blocks/) |
-| maiwell/ | command benches and measurement code in Python (ratings, fits, loop gain) |
+| maiwell/ | command benches and measurement code in Python (ratings, fits, loop gain, model parameters, tester procedure) |
+| model/ | the real-number SystemVerilog model and its d_cosim deck |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code; inputs written here are in tests/cases/ |
 | doc/ | design review table and design notes |
