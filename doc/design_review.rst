@@ -216,3 +216,8 @@ recorded in the README.
      - serious
      - The model bench builds from a copy of the shim that keeps the context, and compiles through a link named maiwell.v (doc/notes/model-dcosim-context.md, model-vlnggen-name.md).
      - model bench (CI); tests/test_model.py.
+   * - 31
+     - A pump slip that the model should show: the series MIM pairs of stages 3 to 6 drawn at the single capacitor's size, so each pair makes 1.3 pF.
+     - serious
+     - Planted as tests/faults/hv_pair_halved.patch, aimed at model_agreement.
+     - faults (CI): model_error 135.5 mV at ss_cold in a signoff sim run with the patch.

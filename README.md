@@ -228,6 +228,11 @@ ota's zero. The settled output moves by under 1.5 mV with the load, as on transi
 The bench's CPU time above is the whole command with one other simulation or more on the 8 cores; the block
 runs of the core take about 15 s, the model's compile about 10 s and its 400 us run under a second.
 
+The planted fault hv_pair_halved (tests/faults/hv_pair_halved.patch) draws the series MIM pairs of stages
+3 to 6 at the single capacitor's size. In a `signoff sim` run of the model bench at ss_cold with the patch
+applied, the fitted pump fell from 7.77 to 6.70 V, start-up took 90.6 us, the model settled at -5.69 V and the
+transistors at -5.55 V, and model_error read 135.5 mV against 30. It has not run as a fault in CI yet.
+
 ## Simulation cost
 
 The whole circuit misses its CPU budget with the core extracted. The clean-clone run of commit bcfa681 took
