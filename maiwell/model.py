@@ -180,16 +180,9 @@ def run_model(folder, tag, stop, load_on=0.0, load_width=1.0):
     (folder / f"{tag}.sp").write_text(deck)
     raw = folder / "maiwell.raw"
     raw.unlink(missing_ok=True)
-    log = folder / f"{tag}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, check=False)
-    text = log.read_text(errors="replace")
-    found = sim.ERRORS.search(text) or MODEL_ERRORS.search(text)
-    if done.returncode or found:
-        raise sim.BenchError(f"the model run {tag} failed (exit {done.returncode}): {found[0] if found else ''}; see {log}")
+    sim.batch(folder, tag, (sim.ERRORS, MODEL_ERRORS))
     if not raw.is_file():
-        raise sim.BenchError(f"the model run {tag} wrote no raw file; see {log}")
+        raise sim.BenchError(f"the model run {tag} wrote no raw file; see {folder / f'{tag}.log'}")
     waves = rawfile.read(raw)
     raw.unlink()
     if "vneg" not in waves:

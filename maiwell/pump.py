@@ -35,13 +35,13 @@ bload 0 vneg i = v(ramp) * v(scale)
 """
 
 
-def readings(time, waves, first_load, load):
-    """The tester's readings of the run: the search's start and end with the loop closed, then both windows."""
+def readings(time, waves, first_load, loads, ends):
+    """The tester's readings of the run: the search's start and end with the loop closed, then the open windows
+    of the loads, each read up to its end."""
     tap = waves["tap_pad"]
     closed = [(first_load, False, float(np.interp(SEARCH_START, time, tap))),
-              (load, False, float(np.interp(OPENED - 10e-9, time, tap)))]
-    opened = [(level_load, True, measure.average(time, tap, end - READ, end))
-              for level_load, end in ((load, OPENED + WINDOW), (STEP * load, OPENED + 2 * WINDOW))]
+              (loads[0], False, float(np.interp(OPENED - 10e-9, time, tap)))]
+    opened = [(load, True, measure.average(time, tap, end - READ, end)) for load, end in zip(loads, ends)]
     return closed + opened
 
 
@@ -65,11 +65,11 @@ def pump(setting):
     if not crossed.size:
         raise sim.BenchError(f"tap_pad never read {TAP_LEVEL} V before the loop opened: the search load stayed too low")
     load = float(np.interp(OPENED, time, waves["ramp"]))
-    loads = [load, STEP * load]
-    levels = [measure.average(time, vneg, end - READ, end) for end in (OPENED + WINDOW, stop)]
+    loads, ends = [load, STEP * load], [OPENED + WINDOW, stop]
+    levels = [measure.average(time, vneg, end - READ, end) for end in ends]
     voc_fit, rout = measure.thevenin((loads[0], levels[0]), (loads[1], levels[1]))
     try:
-        screened = tester.screen(readings(time, waves, first_load, load))
+        screened = tester.screen(readings(time, waves, first_load, loads, ends))
     except tester.TesterError as error:
         # the pump's own rows still stand; tester_error is left unprinted, so its row fails
         print(f"note: the tester procedure refused this run's readings: {error}")

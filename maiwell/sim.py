@@ -91,16 +91,21 @@ def write_deck(setting, name, body, parents=True):
     return path
 
 
-def simulate(setting, name, body, parents=True):
-    deck = write_deck(setting, name, body, parents)
-    log = setting.folder / f"{name}.log"
+def batch(folder, name, errors=(ERRORS,)):
+    """Runs folder/NAME.sp in ngspice's batch mode, its output in NAME.log; fails on an exit or a line of errors."""
+    log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, stdout=stream, stderr=subprocess.STDOUT,
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL, check=False)
     text = log.read_text(errors="replace")
-    found = ERRORS.search(text)
+    found = next((match for match in (pattern.search(text) for pattern in errors) if match), None)
     if done.returncode or found:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}): {found[0] if found else ''}; see {log}")
+        raise BenchError(f"ngspice failed on {name}.sp (exit {done.returncode}): {found[0] if found else ''}; see {log}")
+
+
+def simulate(setting, name, body, parents=True):
+    deck = write_deck(setting, name, body, parents)
+    batch(setting.folder, name)
     return deck
 
 

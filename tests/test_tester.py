@@ -154,7 +154,8 @@ def test_pump_bench_readings_from_waveforms():
     time = np.linspace(0, pump.OPENED + 2 * pump.WINDOW, 20001)
     tap = np.where(time < pump.OPENED - 0.5e-6, 0.0, 0.1)
     tap = np.where(time > pump.OPENED + pump.WINDOW, 0.25, tap)
-    taken = pump.readings(time, {"tap_pad": tap}, 84e-6, 168e-6)
+    ends = [pump.OPENED + pump.WINDOW, pump.OPENED + 2 * pump.WINDOW]
+    taken = pump.readings(time, {"tap_pad": tap}, 84e-6, [168e-6, pump.STEP * 168e-6], ends)
     result = tester.screen(taken)
     assert [reading[1] for reading in taken] == [False, False, True, True]
     assert result.rout == pytest.approx(25e3, rel=1e-3)
