@@ -1,4 +1,5 @@
-"""Figures from waveforms: window averages, slopes, the pump's Thevenin fit and the loop's phase margin."""
+"""Figures from waveforms: window averages, slopes, the pump's Thevenin fit, the loop's phase margin and noise
+spectra."""
 
 import numpy as np
 
@@ -74,3 +75,36 @@ def phase_margin(frequency, gain):
     crossing = float(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
     at = phase[index] + share * (phase[index + 1] - phase[index])
     return float(180 + at), crossing
+
+
+def _spectrum(frequency, density):
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.shape != density.shape or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("the frequencies must be positive and rise, one density each")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise MeasureError("a noise density is not a positive number")
+    return frequency, density
+
+
+def density_at(frequency, density, at):
+    """A noise density interpolated on log scales at the given frequency."""
+    frequency, density = _spectrum(frequency, density)
+    at = np.asarray(at, dtype=float)
+    if np.any(at < frequency[0] * (1 - 1e-9)) or np.any(at > frequency[-1] * (1 + 1e-9)):
+        raise MeasureError(f"{at} Hz lies outside the spectrum ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(density)))
+
+
+def integrated(frequency, density, start, stop):
+    """Rms over start to stop Hz of a density given per root hertz.
+
+    The power density times frequency is integrated over log frequency, which is exact for 1/f and close for the
+    log-spaced points of a decade sweep.
+    """
+    frequency, density = _spectrum(frequency, density)
+    if not start < stop:
+        raise MeasureError(f"the band {start:g} to {stop:g} Hz is empty")
+    inside = frequency[(frequency > start) & (frequency < stop)]
+    grid = np.concatenate(([start], inside, [stop]))
+    level = density_at(frequency, density, grid)
+    return float(np.sqrt(np.trapezoid(level**2 * grid, np.log(grid))))

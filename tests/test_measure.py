@@ -88,3 +88,32 @@ def test_complex_raw_round_trip(tmp_path):
     rawfile.write(tmp_path / "ac.raw", ["frequency", "t"], np.column_stack([FREQUENCY + 0j, gain]))
     waves = rawfile.read(tmp_path / "ac.raw")
     assert np.allclose(waves["t"], gain) and np.allclose(waves["frequency"].real, FREQUENCY)
+
+
+SWEEP = np.logspace(1, 7, 241)
+
+
+def test_integrated_flat_spectrum():
+    flat = np.full(SWEEP.shape, 10e-9)
+    assert measure.integrated(SWEEP, flat, 10, 10e6) == pytest.approx(10e-9 * np.sqrt(10e6 - 10), rel=1e-3)
+    assert measure.integrated(SWEEP, flat, 150, 1500) == pytest.approx(10e-9 * np.sqrt(1350), rel=1e-3)
+
+
+def test_integrated_one_over_f_spectrum():
+    density = 100e-9 / np.sqrt(SWEEP)
+    assert measure.integrated(SWEEP, density, 10, 10e6) == pytest.approx(100e-9 * np.sqrt(np.log(1e6)), rel=1e-6)
+    assert measure.density_at(SWEEP, density, 2e3) == pytest.approx(100e-9 / np.sqrt(2e3), rel=1e-9)
+
+
+def test_garbled_spectra_fail():
+    flat = np.full(SWEEP.shape, 10e-9)
+    with pytest.raises(measure.MeasureError, match="rise"):
+        measure.integrated(SWEEP[::-1], flat, 10, 1e6)
+    with pytest.raises(measure.MeasureError, match="positive number"):
+        measure.integrated(SWEEP, np.where(SWEEP > 1e3, np.nan, flat), 10, 1e6)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.integrated(SWEEP, flat, 1, 1e6)
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.integrated(SWEEP, flat, 1e6, 1e3)
+    with pytest.raises(measure.MeasureError):
+        measure.density_at(SWEEP[:10], flat, 20)
