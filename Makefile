@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all test signoff check sim blocks crossings plots model-startup model-load-step model-runs clean
+.PHONY: all test signoff check sim blocks crossings plots model-startup model-load-step model-runs loop-runs loop-curves clean
 
 # block decks, each block's shortest first, and the corners that cross the sign-off's own
 BLOCK_DECKS := clkdrv_tb pump_tb core_tb core_disable_tb tapsw_tb
@@ -68,6 +68,18 @@ model-startup: model-runs
 
 model-load-step: model-runs
 	$(PYTHON) -m maiwell.modelplot load_step $(MODEL_RUNS) doc/plots/model_load_step.png
+
+# the stability bench at the three corners, its raw files drawn as loop gain curves; a corner whose run folder
+# already holds them is not simulated again
+LOOP_RUNS ?= build/loop-runs
+stability_run = test -f $(LOOP_RUNS)/$(1)/spec/stability/$(1)/loop0u_tap_i.raw || \
+	$(SIGNOFF) sim signoff/maiwell.toml stability --corner $(1) --samples 0 --out $(LOOP_RUNS)/$(1)
+
+loop-runs:
+	for corner in $(CORNERS); do $(call stability_run,$$corner) || exit 1; done
+
+loop-curves: loop-runs
+	$(PYTHON) -m maiwell.loopplot $(LOOP_RUNS) doc/plots/loop_gain.png
 
 # the committed layout plot
 plots: build/gds/core.gds
