@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all test signoff check sim blocks crossings plots model-startup model-load-step model-runs loop-runs loop-curves clean
+.PHONY: all test signoff check sim blocks crossings plots model-startup model-load-step model-runs loop-runs loop-curves noise clean
 
 # block decks, each block's shortest first, and the corners that cross the sign-off's own
 BLOCK_DECKS := clkdrv_tb pump_tb core_tb core_disable_tb tapsw_tb
@@ -69,9 +69,10 @@ model-startup: model-runs
 model-load-step: model-runs
 	$(PYTHON) -m maiwell.modelplot load_step $(MODEL_RUNS) doc/plots/model_load_step.png
 
-# the stability bench at the three corners, its raw files drawn as loop gain curves; a corner whose run folder
-# already holds them is not simulated again
+# the stability bench at the three corners, its raw files drawn as loop gain curves, and the output noise
+# estimate from its tt run; a corner whose run folder already holds them is not simulated again
 LOOP_RUNS ?= build/loop-runs
+NOISE_RUN ?= build/noise
 stability_run = test -f $(LOOP_RUNS)/$(1)/spec/stability/$(1)/loop0u_tap_i.raw || \
 	$(SIGNOFF) sim signoff/maiwell.toml stability --corner $(1) --samples 0 --out $(LOOP_RUNS)/$(1)
 
@@ -80,6 +81,10 @@ loop-runs:
 
 loop-curves: loop-runs
 	$(PYTHON) -m maiwell.loopplot $(LOOP_RUNS) doc/plots/loop_gain.png
+
+noise:
+	$(call stability_run,tt)
+	$(PYTHON) -m maiwell.noise $(LOOP_RUNS)/tt/spec/stability/tt $(NOISE_RUN) doc/plots/output_noise.png
 
 # the committed layout plot
 plots: build/gds/core.gds
