@@ -17,9 +17,10 @@ iload 0 vneg pwl(0 0 3.9u 0 3.91u 100u 4.4u 100u 4.41u -100u)
 .meas tran vout_dis avg v(vneg) from=4.7u to=4.9u
 .meas tran vout_min min v(vneg) from=0 to=4.9u
 
+* the step limit is 1 ns in place of the 0.1 ns that tstep implies, since once the clocks stop no edge needs it
 .control
 set num_threads=1
-tran 0.1n 4.9u
+tran 0.1n 4.9u 0 1n
 write disabled.raw
 .endc
 .end
