@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all test signoff check sim blocks crossings plots model-startup model-load-step model-runs clean
+.PHONY: all test signoff check sim blocks crossings plots model-startup model-load-step model-runs disable-curve clean
 
 # block decks, each block's shortest first, and the corners that cross the sign-off's own
 BLOCK_DECKS := clkdrv_tb pump_tb core_tb core_disable_tb tapsw_tb
@@ -68,6 +68,15 @@ model-startup: model-runs
 
 model-load-step: model-runs
 	$(PYTHON) -m maiwell.modelplot load_step $(MODEL_RUNS) doc/plots/model_load_step.png
+
+# the disabled deck at tt as the sign-off runs it, then once more for its waveforms, since the bench's post
+# deletes them; a run folder that already holds the sign-off's deck is not simulated again
+DISABLE_RUN ?= build/disable-runs/tt
+
+disable-curve: all
+	test -f $(DISABLE_RUN)/spec/disabled/tt/run.log || \
+		$(SIGNOFF) sim signoff/maiwell.toml disabled --corner tt --samples 0 --out $(DISABLE_RUN)
+	$(PYTHON) -m maiwell.disable $(DISABLE_RUN)/spec/disabled/tt doc/plots/disable_tt.png
 
 # the committed layout plot
 plots: build/gds/core.gds
