@@ -29,6 +29,12 @@ FIT_WINDOW = 1e-6
 FIT_READ = 0.3e-6
 # nodes that a fit's end state sets, since an operating point can't place them
 CLOCKED = ("xdut.xpump.", "xdut.xclkdrv.", "xdut.pa", "xdut.pb", "xdut.qa", "xdut.qb")
+PUMP_ALONE = """
+.subckt pump_alone vdd vss ck1 ck2 vref en test_open test_tap tap_pad vneg
+xclkdrv vdd vss ck1 ck2 en pa pb qa qb clkdrv
+xpump vdd vss en pa pb qa qb vneg pump
+.ends
+"""
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|singular matrix")
 
 
@@ -149,12 +155,7 @@ def pump_fit(setting, tag="fit"):
     second = 0.85 * first
     start = -voc + first * resistance
     stop = 2 * FIT_WINDOW
-    body = sources(cload="20p", cell="pump_alone") + f"""
-.subckt pump_alone vdd vss ck1 ck2 vref en test_open test_tap tap_pad vneg
-xclkdrv vdd vss ck1 ck2 en pa pb qa qb clkdrv
-xpump vdd vss en pa pb qa qb vneg pump
-.ends
-iload_fit 0 vneg pwl(0 {first:.4g} {FIT_WINDOW:g} {first:.4g} {FIT_WINDOW + 10e-9:g} {second:.4g})
+    body = sources(cload="20p", cell="pump_alone") + PUMP_ALONE + f"""iload_fit 0 vneg pwl(0 {first:.4g} {FIT_WINDOW:g} {first:.4g} {FIT_WINDOW + 10e-9:g} {second:.4g})
 """
     deck = write_deck(setting, tag, body)
     state = pump_start(deck, start, "xdut.xpump.")
