@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all test signoff check sim blocks crossings plots model-startup model-load-step model-runs disable-curve clean
+.PHONY: all test signoff check sim blocks crossings plots model-startup model-load-step model-runs pump-load-line disable-curve clean
 
 # block decks, each block's shortest first, and the corners that cross the sign-off's own
 BLOCK_DECKS := clkdrv_tb pump_tb core_tb core_disable_tb tapsw_tb
@@ -68,6 +68,15 @@ model-startup: model-runs
 
 model-load-step: model-runs
 	$(PYTHON) -m maiwell.modelplot load_step $(MODEL_RUNS) doc/plots/model_load_step.png
+
+# the pump and clock driver alone under a stepped load at the three corners, on schematic transistors
+LOAD_LINE_RUNS ?= build/load-line
+
+$(LOAD_LINE_RUNS)/%/points.csv: build/corners/tt.spice $(wildcard spice/*.spice) maiwell/loadline.py maiwell/sim.py
+	$(PYTHON) -m maiwell.loadline run $* $(@D)
+
+pump-load-line: $(foreach corner,$(CORNERS),$(LOAD_LINE_RUNS)/$(corner)/points.csv)
+	$(PYTHON) -m maiwell.loadline plot $(LOAD_LINE_RUNS) doc/plots/pump_load_line.png
 
 # the disabled deck at tt as the sign-off runs it, then once more for its waveforms, since the bench's post
 # deletes them; a run folder that already holds the sign-off's deck is not simulated again

@@ -1,4 +1,4 @@
-"""Figures from waveforms: window averages, slopes, the pump's Thevenin fit and the loop's phase margin."""
+"""Figures from waveforms: window averages, slopes, the pump's Thevenin fits and the loop's phase margin."""
 
 import numpy as np
 
@@ -42,6 +42,24 @@ def thevenin(first, second):
         raise MeasureError(f"the output resistance comes out {resistance:g} ohm")
     return load1 * resistance - level1, resistance
 
+
+
+def line_fit(points):
+    """Least-squares straight line through (load A, vneg V) points, the load flowing into vneg: returns
+    (open-circuit magnitude V, output resistance ohm)."""
+    try:
+        points = np.asarray(points, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("the points are not numbers") from None
+    if points.ndim != 2 or points.shape[1] != 2 or not np.all(np.isfinite(points)):
+        raise MeasureError(f"the points must be finite (load, vneg) pairs, not an array of shape {points.shape}")
+    load, level = points.T
+    if np.unique(load).size < 2:
+        raise MeasureError("the points need two different loads")
+    resistance, intercept = np.polyfit(load, level, 1)
+    if not resistance > 0:
+        raise MeasureError(f"the output resistance comes out {resistance:g} ohm")
+    return float(-intercept), float(resistance)
 
 def loop_gain(voltage_run, current_run):
     """Loop gain by double injection through a probe 'Vprobe b a' with a current source into b.
