@@ -80,11 +80,14 @@ pump-load-line: $(foreach corner,$(CORNERS),$(LOAD_LINE_RUNS)/$(corner)/points.c
 
 # the disabled deck at tt as the sign-off runs it, then once more for its waveforms, since the bench's post
 # deletes them; a run folder that already holds the sign-off's deck is not simulated again
+# signoff sim exits 1 while the pending rows forward_disabled and stress_disabled miss at tt, so the run is judged
+# by its log instead, which maiwell.disable refuses unless it holds the deck's measures
 DISABLE_RUN ?= build/disable-runs/tt
 
 disable-curve: all
 	test -f $(DISABLE_RUN)/spec/disabled/tt/run.log || \
-		$(SIGNOFF) sim signoff/maiwell.toml disabled --corner tt --samples 0 --out $(DISABLE_RUN)
+		$(SIGNOFF) sim signoff/maiwell.toml disabled --corner tt --samples 0 --out $(DISABLE_RUN) || \
+		test -f $(DISABLE_RUN)/spec/disabled/tt/run.log
 	$(PYTHON) -m maiwell.disable $(DISABLE_RUN)/spec/disabled/tt doc/plots/disable_tt.png
 
 # the committed layout plot

@@ -125,9 +125,12 @@ def main(argv=None):
             inside = (time >= begin) & (time <= end)
             peak = float(vneg[inside][np.argmax(np.abs(vneg[inside]))])
             rows.append((start, end, current, taken, peak))
-            since = "en falling" if begin == disabled else f"the load step, {(begin + taken - disabled) * 1e6:.4g} us after en falling"
-            print(f"{current * 1e6:+4.0f} uA from {start * 1e6:.3g} to {end * 1e6:.3g} us: within {BAND * 1e3:g} mV of ground "
-                  f"{taken * 1e6:.4g} us after {since}; furthest {peak:.4g} V, {vneg[inside][-1] * 1e3:.3g} mV at {end * 1e6:.3g} us")
+            since = "en falling"
+            if begin != disabled:
+                since = f"the load step, {(begin + taken - disabled) * 1e6:.4g} us after en falling"
+            print(f"{current * 1e6:+4.0f} uA from {start * 1e6:.3g} to {end * 1e6:.3g} us: within {BAND * 1e3:g} mV "
+                  f"of ground {taken * 1e6:.4g} us after {since}; furthest {peak:.4g} V, "
+                  f"{vneg[inside][-1] * 1e3:.3g} mV at {end * 1e6:.3g} us")
     except (DisableError, sim.BenchError, rawfile.RawError, KeyError) as error:
         print(f"disable: error: {error}", file=sys.stderr)
         return 1
@@ -164,7 +167,9 @@ def draw(time, vneg, en, rows, disabled, folder, out):
             axes.axvline(start * 1e6, color="grey", linewidth=0.6, linestyle=":")
         if taken:
             near.axvline((begin + taken) * 1e6, color="red", linewidth=0.8, linestyle="--")
-        label = f"{current * 1e6:+.0f} uA" + (f", in {BAND * 1e3:g} mV {(begin + taken - disabled) * 1e6:.3g} us after en fell" if taken else "")
+        label = f"{current * 1e6:+.0f} uA"
+        if taken:
+            label += f", in {BAND * 1e3:g} mV {(begin + taken - disabled) * 1e6:.3g} us after en fell"
         near.text(max(start * 1e6, near.get_xlim()[0]) + 0.02, (2.4 if index else -2.7) * BAND * 1e3, label, fontsize=7)
 
     for axes in (full, near, enable):

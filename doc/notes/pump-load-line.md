@@ -3,19 +3,19 @@
 ## Bench
 
 `make pump-load-line` runs maiwell/loadline.py at tt, ss_cold and ff_hot and draws doc/plots/pump_load_line.png
-from build/load-line/CORNER/points.csv. Each run is the pump fit's deck with another load: pump and clock
-driver alone on schematic transistors (sim.PUMP_ALONE), 20 pF, clocks and supplies from sim.sources, the start
-state from sim.pump_start at the corner's open-circuit level, the block decks' corner headers (build/corners/)
-and the sign-off's [spice] options. Four loads from 0 to a top load are held 2, 2.5, 2.5 and 3 us and read over
-the last 0.4 us of each; the drift is that reading less the 0.4 us before it.
+from build/load-line/CORNER/points.csv. Each run is the pump fit's deck with another load: pump and clock driver
+alone on schematic transistors (sim.PUMP_ALONE), 20 pF, clocks and supplies from sim.sources, the start state
+from sim.pump_start at the corner's open-circuit level, the block decks' corner headers (build/corners/) and the
+sign-off's [spice] options. Four loads from 0 to a top load are held 2, 2.5, 2.5 and 3 us and read over the last
+0.4 us of each; the drift is that reading less the 0.4 us before it.
 
-A Python driver serves better than a block deck here. The fixture's top instance is the whole maiwell cell,
-and sim.sources swaps it for the pump alone while sim.pump_start places the start state from the deck's own
-nodes, so the driver repeats the pump fit's deck without copying it. A block deck would need a hand copy of
-the fixture and a start-state file per corner. The simulation costs the same either way.
+A Python driver serves better than a block deck here. The fixture's top instance is the whole maiwell cell, and
+sim.sources swaps it for the pump alone while sim.pump_start places the start state from the deck's own nodes,
+so the driver repeats the pump fit's deck without copying it. A block deck would need a hand copy of the fixture
+and a start-state file per corner. The simulation costs the same either way.
 
-The pump alone at no load runs to -7.7 to -10.4 V, far past the -6.5 V that the regulated circuit never
-passes. The curve is characterisation only.
+The pump alone at no load runs to -7.7 to -10.4 V, far past the -6.5 V that the regulated circuit never passes.
+The curve is characterisation only.
 
 ## Results
 
@@ -33,14 +33,14 @@ about -4 V the stages begin to collapse and the slowest mode lengthens, so those
 negative than settled. ss_cold bends most: its slope rises from 7.8 kohm in the first step to 17.7 kohm in the
 last, and a straight line does not describe it.
 
-The fits are taken over the whole line, so they differ from the regulation bench's pump fit near -6.3 V
-(9.21 V behind 9.82 kohm at tt).
+The fits are taken over the whole line, so they differ from the regulation bench's pump fit near -6.3 V (9.21 V
+behind 9.82 kohm at tt).
 
 ## Settling and cost
 
-A first run at tt held six loads from 0 to 696 uA for 3 us each. Up to 418 uA every drift was under 2.5 mV,
-with a slowest mode of about 0.4 us after each step. 557 uA read -3.20 V and was still drifting 40 mV, and
-696 uA pulled vneg to -0.05 V. Five loads held 2 us each drifted 20 to 44 mV at every corner. That run took
-16.6 CPU minutes for tt alone, at 55 CPU s per simulated microsecond, and three corners at 3 us steps would
-take about 50 CPU minutes. The committed steps keep the target near 25 CPU minutes: 1575 CPU s for the three
-corners, at 46 to 59 CPU s per simulated microsecond.
+A first run at tt held six loads from 0 to 696 uA for 3 us each. Up to 418 uA every drift was under 2.5 mV, with
+a slowest mode of about 0.4 us after each step. 557 uA read -3.20 V and was still drifting 40 mV, and 696 uA
+pulled vneg to -0.05 V. Five loads held 2 us each drifted 20 to 44 mV at every corner. That run took 16.6 CPU
+minutes for tt alone, at 55 CPU s per simulated microsecond, and three corners at 3 us steps would take about 50
+CPU minutes. The committed steps keep the target near 25 CPU minutes: 1575 CPU s for the three corners, at 46 to
+59 CPU s per simulated microsecond.
