@@ -38,9 +38,10 @@ behind 9.82 kohm at tt).
 
 ## Settling and cost
 
-A first run at tt held six loads from 0 to 696 uA for 3 us each. Up to 418 uA every drift was under 2.5 mV, with
-a slowest mode of about 0.4 us after each step. 557 uA read -3.20 V and was still drifting 40 mV, and 696 uA
-pulled vneg to -0.05 V. Five loads held 2 us each drifted 20 to 44 mV at every corner. That run took 16.6 CPU
-minutes for tt alone, at 55 CPU s per simulated microsecond, and three corners at 3 us steps would take about 50
-CPU minutes. The committed steps keep the target near 25 CPU minutes: 1575 CPU s for the three corners, at 46 to
-59 CPU s per simulated microsecond.
+A first run at tt held six loads from 0 to 696 uA for 3 us each and took 16.6 CPU minutes, at 55 CPU s per
+simulated microsecond. Up to 418 uA every drift was under 2.5 mV, with a slowest mode of about 0.4 us after each
+step. 557 uA read -3.20 V and was still drifting 40 mV, and 696 uA pulled vneg to -0.05 V. Three corners at such
+steps would take about 50 CPU minutes. A second run held five loads 2 us each, and its drifts reached 44, 37 and
+36 mV at tt, ss_cold and ff_hot. The committed steps keep the target near 25 CPU minutes: `make -j2
+pump-load-line` took 1575 CPU s for the three corners while other runs shared the machine, at 46 to 59 CPU s per
+simulated microsecond.
