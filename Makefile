@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all test signoff check sim blocks crossings plots model-startup model-load-step model-runs loop-runs loop-curves noise clean
+.PHONY: all test signoff check sim blocks crossings plots model-startup model-load-step model-runs loop-runs loop-curves noise pump-load-line disable-curve clean
 
 # block decks, each block's shortest first, and the corners that cross the sign-off's own
 BLOCK_DECKS := clkdrv_tb pump_tb core_tb core_disable_tb tapsw_tb
@@ -85,6 +85,27 @@ loop-curves: loop-runs
 noise:
 	$(call stability_run,tt)
 	$(PYTHON) -m maiwell.noise $(LOOP_RUNS)/tt/spec/stability/tt $(NOISE_RUN) doc/plots/output_noise.png
+
+# the pump and clock driver alone under a stepped load at the three corners, on schematic transistors
+LOAD_LINE_RUNS ?= build/load-line
+
+$(LOAD_LINE_RUNS)/%/points.csv: build/corners/tt.spice $(wildcard spice/*.spice) maiwell/loadline.py maiwell/sim.py
+	$(PYTHON) -m maiwell.loadline run $* $(@D)
+
+pump-load-line: $(foreach corner,$(CORNERS),$(LOAD_LINE_RUNS)/$(corner)/points.csv)
+	$(PYTHON) -m maiwell.loadline plot $(LOAD_LINE_RUNS) doc/plots/pump_load_line.png
+
+# the disabled deck at tt as the sign-off runs it, then once more for its waveforms, since the bench's post
+# deletes them; a run folder that already holds the sign-off's deck is not simulated again
+# signoff sim exits 1 while the pending rows forward_disabled and stress_disabled miss at tt, so the run is judged
+# by its log instead, which maiwell.disable refuses unless it holds the deck's measures
+DISABLE_RUN ?= build/disable-runs/tt
+
+disable-curve: all
+	test -f $(DISABLE_RUN)/spec/disabled/tt/run.log || \
+		$(SIGNOFF) sim signoff/maiwell.toml disabled --corner tt --samples 0 --out $(DISABLE_RUN) || \
+		test -f $(DISABLE_RUN)/spec/disabled/tt/run.log
+	$(PYTHON) -m maiwell.disable $(DISABLE_RUN)/spec/disabled/tt doc/plots/disable_tt.png
 
 # the committed layout plot
 plots: build/gds/core.gds
