@@ -200,7 +200,7 @@ recorded in the README.
      - A tester that opens the loop before forcing a load drives vneg towards -11 V and overstresses the shunt, clamp and last MIM pairs, as this revision has no hardware floor.
      - serious
      - The tester procedure refuses that order, readings out of order or range and any reading past -6.5 V, and the datasheet states the order.
-     - tests/test_tester.py; tester_rout at the three 1.80 V points (CI, pending until measured).
+     - tests/test_tester.py; tester_rout at the three 1.80 V points (2.8, 2.3 and 2.2% in signoff sim runs of commit 49f1adb, met in the harness's CI run of that commit).
    * - 28
      - The pump bench's search, a continuous load ramp, carries tap_pad on to 0.22 V at tt after it stops at 0.1 V, outside the procedure's first window of 0.05 to 0.2 V.
      - minor
@@ -220,4 +220,14 @@ recorded in the README.
      - A pump slip that the model should show: the series MIM pairs of stages 3 to 6 drawn at the single capacitor's size, so each pair makes 1.3 pF.
      - serious
      - Planted as tests/faults/hv_pair_halved.patch, aimed at model_agreement.
-     - faults (CI): model_error 135.5 mV at ss_cold in a signoff sim run with the patch.
+     - faults (CI, passed in the harness's run of commit 49f1adb): model_error 135.5 mV at ss_cold in a signoff sim run with the patch.
+   * - 32
+     - The tester's open-loop loads (424 to 645 uA at 1.80 V) lie where the pump's current saturates, so the line through its two readings meets zero load at 13.2 V at tt (14.7 V at ss, 10.4 V at ff) against 9.4 V open circuit on the pump load line, and its check of vneg at 100 uA is optimistic by about 3 V.
+     - moderate
+     - None in this revision: with the loop open, vneg must stay between -6.0 and -0.5 V, which at 1.80 V needs loads of 380 uA or more. The output resistance flag, which tester_rout bounds, is the screen, and the datasheet calls the intercept what it is.
+     - pump bench at the 1.80 V points (nvdd_tester and vth against the stability bench's vth_fit).
+   * - 33
+     - The output noise, estimated by .noise at the operating point with the pump as its equivalent, is about 1 mV rms from 10 Hz to 10 MHz at tt, set by the ota's output devices XM9 and XM10 (69% of the power at 1 kHz). The pump's own noise is not in the estimate.
+     - moderate
+     - None: no row of the specification bounds it. It stands in the datasheet for the sensor's designers.
+     - make noise (estimate, extracted core, tt).

@@ -72,39 +72,43 @@ deep n-well diode, so the token well junctions that the ratings check needs stan
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit bcfa681, with the core drawn as it
-is now (fewer, wider fingers and longer resistor legs). Every whole-circuit row simulated the extracted core
-with the rest of the circuit on schematic transistors (the sign-off's table says "schematic", as the pump and
-clock driver are not drawn). That run used ngspice's default trtol of 7, since changed to 12
-(doc/notes/bench-truncation-tolerance.md), and aimed the planted pump fault at the stability bench, which the
-sign-off did not count as caught (doc/notes/fault-pump-target.md), so it ended SIGNOFF FAIL on the faults
-group alone; the fault is aimed at vout_typical again. Two values in a cell are the two loads (0 and 100 uA)
-or the two runs of a deck. Rows marked pending stand in `signoff/pending` with their reasons.
+The figures below come from the clean-clone run of `.ci/run` on commit 92c9e8a, which ended SIGNOFF OPEN,
+with the core drawn as it is now and trtol 12. The tester_rout row, which that revision did not have, comes
+from `signoff sim` runs of the pump bench at the three 1.80 V points on commit 49f1adb, the model rows from
+the model bench runs of the Model section, and core_vout from the run of commit bcfa681 (the core has not
+changed since). The harness's CI run of commit 49f1adb printed the same figures for every failing row, and
+failed only because tester_rout, then still on the pending list, was met. Every whole-circuit row simulated
+the extracted core with the rest of the circuit on schematic transistors (the sign-off's table says
+"schematic", as the pump and clock driver are not drawn). Two values in a cell are the two loads (0 and
+100 uA) or the two runs of a deck. Rows marked pending stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | vout_typical, vout (V) | -6.15 to -5.85 | -5.992 / -5.992 | -5.998 / -5.997 | -5.980 / -5.980 | met |
 | vout_mismatch, 5 samples at tt (V) | -6.15 to -5.85 | -6.018 to -5.974 |  |  | met |
-| load_regulation (mV) | 40 | 0.37 | 1.11 | 0.27 | met |
-| residual_slope (mV/us) | stretch | -0.11 / -0.14 | 1.05 / 1.59 | 0.24 / 0.35 | printed |
-| supply_current (mA) | 4 | 3.969 |  |  | met |
+| load_regulation (mV) | 40 | 0.18 | 1.10 | 0.36 | met |
+| residual_slope (mV/us) | stretch | -0.09 / -0.18 | 1.04 / 1.55 | 0.22 / 0.34 | printed |
+| supply_current (mA) | 4 | 3.967 |  |  | met |
 | phase_margin, 0 uA / 100 uA / tester (deg) | 45 | 83.7 / 85.5 / 71.2 | 83.0 / 82.3 / 75.5 | 85.3 / 86.7 / 68.6 | met |
 | disabled, 100 uA in / out (mV) | +-20 | 4.7 / -2.8 | 4.0 / -3.1 | 4.7 / -3.0 | met |
-| pump_rout (kohm) | 25 |  | 25.5 |  | pending |
+| pump_rout (kohm) | 25 |  | 25.6 |  | pending |
+| tester_rout at 1.80 V (%) | 10 | 2.8 | 2.3 | 2.2 | met |
 | floor_regulation (V) | -6.5 | -5.993 | -6.001 | -5.982 | met |
-| floor_pump (V) | -6.5 | -4.45 | -4.40 | -4.70 | met |
+| floor_pump (V) | -6.5 | -4.45 | -4.40 | -4.71 | met |
 | vref_absent (V) | -0.7 | -0.58 | -0.51 | -0.20 | met |
-| forward, regulation (V) | 0.1 | 0.45 | 0.33 | 0.56 | pending |
-| forward, pump (V) | 0.1 | 0.89 | 0.89 | 0.81 | pending |
-| forward, disabled (V) | 0.1 | 0.51 | 0.32 | 0.61 | pending |
+| startup, model (us) | 100 at ss_cold | 61.2 | 66.3 | 79.2 | met |
+| floor_startup, model (V) | -6.5 | -6.354 | -6.282 | -5.982 | met |
+| model_agreement (mV) | 30 | 0.02 | 4.37 | 2.44 | met |
+| forward, regulation (V) | 0.1 | 0.44 | 0.33 | 0.55 | pending |
+| forward, pump (V) | 0.1 | 0.88 | 0.88 | 0.81 | pending |
+| forward, disabled (V) | 0.1 | 0.50 | 0.32 | 0.61 | pending |
 | forward, enable (V) | 0.1 | 0.97 | 0.99 | 0.96 | pending |
-| stress, regulation (share of rating) | 1.0 | 1.05 | 0.92 | 1.16 | pending |
-| stress, pump | 1.0 | 1.05 | 0.93 | 1.16 | pending |
-| stress, disabled | 1.0 | 1.05 | 0.92 | 1.16 | pending |
+| stress, regulation (share of rating) | 1.0 | 1.05 | 0.91 | 1.16 | pending |
+| stress, pump | 1.0 | 1.05 | 0.92 | 1.16 | pending |
+| stress, disabled | 1.0 | 1.05 | 0.91 | 1.16 | pending |
 | stress, enable | 1.0 | 0.97 / 0.97 | 0.87 / 0.87 | 1.07 | pending |
 | core_vout, extracted core alone (V) | -6.15 to -5.85 | -5.992 / -5.992 | -6.001 / -6.000 | -5.982 / -5.982 | met (signoff/core.toml) |
 | vout_3sigma, 40 seeds at tt (V) | -6.075 to -5.925 | -6.045 to -5.945 |  |  | met (stretch) |
-| tester_rout, startup, model_agreement, floor_startup | | | | | not built in that revision; see Tester and Model |
 
 The two layout checks and the planted layout fault (the input pair's well tap left out) passed: DRC and
 LVS of the core, and the fault caught by DRC.
@@ -151,9 +155,20 @@ screens a file of readings (columns load_uA, test_open, tap_pad_V), and tests/te
 synthetic parts with known answers and on refused files.
 
 The pump bench hands its own tap_pad readings to the same procedure and prints rout_tester, nvdd_tester and
-tester_error against its fit from vneg. Put through the procedure offline, the waveforms of a `signoff sim`
-pump run at tt gave 18.6 kohm against the bench's 19.2 kohm, a tester_error of 2.8% (extracted core). The
-three 1.80 V points have not run in CI yet.
+tester_error against its fit from vneg. `signoff sim` runs of the pump bench at the three 1.80 V points on
+commit 49f1adb gave these figures (extracted core):
+
+| Point | Search load (uA) | rout, bench / tester (kohm) | Intercept, bench / tester (V) | tester_error (%) | Verdict |
+|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 473 | 19.17 / 18.65 | 13.47 / 13.23 | 2.76 | pass |
+| ss, 1.80 V, -20 C | 424 | 25.40 / 24.82 | 14.92 / 14.68 | 2.27 | pass |
+| ff, 1.80 V, 85 C | 516 | 11.55 / 11.30 | 10.54 / 10.41 | 2.16 | pass |
+
+The loads that keep vneg between -6.0 and -0.5 V with the loop open lie where the pump's current saturates,
+so the line through the two readings meets zero load well above the open-circuit voltage (9.4 V at tt on
+the pump load line of the datasheet). The tester's N VDD is that intercept, and its check of vneg
+at 100 uA is optimistic by about 3 V (doc/design_review.rst, finding 32). The output resistance flag is the
+screen that tester_rout bounds.
 
 ## Model
 
@@ -231,37 +246,43 @@ runs of the core take about 15 s, the model's compile about 10 s and its 400 us 
 The planted fault hv_pair_halved (tests/faults/hv_pair_halved.patch) draws the series MIM pairs of stages
 3 to 6 at the single capacitor's size. In a `signoff sim` run of the model bench at ss_cold with the patch
 applied, the fitted pump fell from 7.77 to 6.70 V, start-up took 90.6 us, the model settled at -5.69 V and the
-transistors at -5.55 V, and model_error read 135.5 mV against 30. It has not run as a fault in CI yet.
+transistors at -5.55 V, and model_error read 135.5 mV against 30. In the harness's CI run of commit 49f1adb
+the faults group passed with both planted circuit faults.
 
 ## Simulation cost
 
-The whole circuit misses its CPU budget with the core extracted. The clean-clone run of commit bcfa681 took
-49.0 minutes on this machine's 8 cores and 290 CPU-minutes of user time, against CI's aim of 30 minutes and
-about 180 CPU-minutes (so that a 2-core machine stays inside CI's 120 minutes). Its regulation transients
-read 160 to 205 CPU-s per simulated microsecond, against the budget of 75. A model helper's light runs shared
-the cores for part of that time. The clean-clone run of commit 92c9e8a (trtol 12) ended SIGNOFF OPEN in
-58.6 minutes and 274 CPU-minutes, with two pump runs and a helper's model runs beside it for most of its time,
-so its times are not a measure of the change.
+The whole circuit misses its CPU budget with the core extracted. The harness's CI run of commit 49f1adb took
+57.7 minutes, against CI's aim of 30 minutes and about 180 CPU-minutes (so that a 2-core machine stays
+inside CI's 120 minutes). The clean-clone run of commit bcfa681 on this machine's 8 cores took 49.0 minutes
+and 290 CPU-minutes of user time, before the pump bench ran at the tester's points and before the model
+bench and the second planted fault.
 
-| Bench | Runs | Simulated per run (us) | Minutes per run | CPU per simulated us (s) | Minutes in all |
+| Bench | Runs | Simulated per run (us) | CPU per run (min) | CPU per simulated us (s) | CPU in all (min) |
 |---|---|---|---|---|---|
-| pump | 3 corners (the tester's three 1.80 V points simulate nothing yet) | 8.4 | 28 to 30 | 194 to 207 | 88 |
-| regulation | 3 corners, 5 samples | 2 fit, 2 x 2 on transistors | 13 to 15 | 58 to 84 fit, 160 to 205 | 117 |
+| pump | 3 corners and the three 1.80 V points (tt twice) | 8.4 | 26.4 to 26.6 | 192 to 203 | 159 |
+| regulation | 3 corners, 5 samples | 2 fit, 2 x 2 on transistors | 13 to 16 | 58 to 84 fit, 160 to 205 | 120 |
 | enable | 3 corners | 2 and 3 | 14 to 15 | | 43 |
-| disabled | 3 corners | 4.9, clocks stopped after 0.3 us | 7 to 8 | | 22 |
-| stability | 3 corners | 2 fit, then AC | 2 to 3 | 62 to 84, fit only | 7 |
+| disabled | 3 corners | 4.9, clocks stopped after 0.3 us | 3.4 to 3.8 | | 11 |
+| stability | 3 corners | 2 fit, then AC | 2 to 3 | 62 to 84, fit only | 8 |
 | loopdc | 3 corners, 40 samples | DC | under 0.1 | | 3 |
+| model | 3 corners | 2 fit, block runs, 2 on transistors, model | 6 to 11 | | 28 |
+| faults | the rows vout_typical and model_agreement, patched copies | as above | | | 10 minutes of wall time in the harness's run |
 
-A run's minutes are its wall time, one ngspice thread each, from the run folders. The spec group took 46.3
-minutes, and the pump runs, which the sign-off started last, set its end.
+The figures are the benches' own runs: the pump from `signoff sim` runs at tt and the 1.80 V points on
+commit 49f1adb, the disabled deck from runs with its 1 ns step limit (doc/notes/bench-disabled-step-limit.md),
+the others from the run folders of the clean-clone CI runs of commits bcfa681 and 92c9e8a and the model
+bench's runs above. Without the faults they add up to about 370 CPU-minutes. The sign-off runs the pump bench at tt and again at
+tt with vdd = 1.80 V, the same point, since the tester_rout row names vdd = 1.8 at every corner.
 
 The extracted core first held 190 MOSFETs, 439 resistor segments and 1,459 capacitors, against 49 devices in
 the schematic core, and doubled the cost. It now holds 108 MOSFETs, 317 segments and 1,089 capacitors: a 1 us
 slice of the 0 uA regulation deck at tt, run two at a time, took 124 CPU-s against 155 with the first drawing
-(doc/notes/layout-finger-count.md). The schematic core ran the same slice in half that. Since that CI run
-trtol is 12, which took 14% off the same slice (doc/notes/bench-truncation-tolerance.md). Listing the pump
-bench first in the configuration did not make the sign-off start its runs first. The time limits are twice the runs above (pump 60, regulation 30, enable 30, disabled 16,
-stability 6, loopdc 1 minute). The budget stays an open item in signoff/pending.
+(doc/notes/layout-finger-count.md). The schematic core ran the same slice in half that. trtol is 12, which
+took 14% off the same slice (doc/notes/bench-truncation-tolerance.md). In the clocked decks the clock edges
+set the steps: a 1 ns step limit took only 4% off a regulation slice, and was kept for the disabled deck
+alone. Listing the pump bench first in the configuration did not make the sign-off start its runs first.
+The time limits are about twice the longest runs above (pump 60, regulation 30, enable 30, disabled 10,
+stability 6, loopdc 1, model 23 minutes). The budget stays an open item in signoff/pending.
 
 ## Use
 
@@ -285,6 +306,15 @@ missing, about 10 CPU-minutes a corner):
     make model-startup
     make model-load-step
 
+Draw the datasheet's other curves: the loop gain at the three corners and the output noise estimate from the
+stability bench's runs (about 8 CPU-minutes), the pump load line on schematic transistors (about 26) and the
+disable transient at tt (about 7):
+
+    make loop-curves
+    make noise
+    make pump-load-line
+    make disable-curve
+
 Run the tests of the measurement code and the whole sign-off, as CI does:
 
     make check
@@ -304,4 +334,4 @@ off. SIGNOFF OPEN means that every failure stands on the pending list, `signoff/
 | model/ | the real-number SystemVerilog model and its d_cosim deck |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code; inputs written here are in tests/cases/ |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes and the committed plots |

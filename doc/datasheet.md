@@ -2,7 +2,7 @@
 
 Maiwell is a regulated negative bias generator for the p-well of a depleted monolithic pixel sensor on SKY130.
 A six-stage negative charge pump of cross-coupled charge-transfer switches, clocked at 100 MHz from a 200 MHz
-two-phase input, gives about -9.2 V open circuit at tt from the 1.8 V core supply. A shunt regulator sinks the
+two-phase input, gives about -9.4 V open circuit at tt from the 1.8 V core supply. A shunt regulator sinks the
 excess, so that the sensor p-well sits at -6.0 V untrimmed for loads of 0 to 100 uA on the sensor's 2 nF. The
 output is set by a res_high_po divider from a 1.0 V reference, tapped at ground, and an OTA that holds the tap
 at 0 V. Two test pins let a wafer tester open the loop and read the tap, so that every pump can be screened.
@@ -62,36 +62,48 @@ test_open rises.
 
 ## Electrical characteristics
 
-Figures come from the clean-clone CI run of commit bcfa681 (`signoff run signoff/maiwell.toml`) at the corners
+Figures come from the clean-clone CI run of commit 92c9e8a (`signoff run signoff/maiwell.toml`) at the corners
 tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors low) and ff_hot (ff, 1.98 V, 85 C,
-resistors and capacitors high), and the 5-sample mismatch run at tt. Every whole-circuit figure simulates the
-extracted core (ota, divider, shunt, clamp drawn and extracted by Magic) with the clock driver and pump on
-schematic transistors. The core alone is from `signoff run signoff/core.toml` of the same commit.
+resistors and capacitors high), and the 5-sample mismatch run at tt, unless the Run column names another.
+Every whole-circuit figure simulates the extracted core (ota, divider, shunt, clamp drawn and extracted by
+Magic) with the clock driver and pump on schematic transistors. The core alone is from `signoff run
+signoff/core.toml` of commit bcfa681, and the core has not changed since.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run |
 |---|---|---|---|---|---|---|
 | Output voltage | 0 and 100 uA, all corners | -5.998 | -5.992 | -5.980 | V | regulation, extracted core |
 | Output voltage, mismatch | 0 and 100 uA, 5 samples at tt | -6.018 | | -5.974 | V | regulation, extracted core |
 | Output voltage, 3 sigma | 100 uA, 40 seeds at tt, DC loop | -6.045 | | -5.945 | V | loopdc, extracted core |
-| Load regulation | 0 to 100 uA | 0.27 | 0.37 | 1.11 | mV | regulation, extracted core |
-| Supply current | 100 uA load, tt | | 3.969 | | mA | regulation, extracted core |
+| Load regulation | 0 to 100 uA | 0.18 | 0.18 | 1.10 | mV | regulation, extracted core |
+| Supply current | 100 uA load, tt | | 3.967 | | mA | regulation, extracted core |
 | Phase margin | 0 and 100 uA, 2 nF, and the tester's load | 68.6 | 71.2 | 86.7 | deg | stability, extracted core |
+| Loop gain at 10 Hz | 0 and 100 uA, 2 nF | 54.4 | 59.2 | 61.3 | dB | `make loop-curves`, extracted core |
+| Unity-gain frequency | 0 and 100 uA, 2 nF | 32.0 | 67.7 | 119 | kHz | `make loop-curves`, extracted core |
 | Disabled output | en low, 100 uA forced either way | -3.1 | | 4.7 | mV | disabled, extracted core |
-| Pump output resistance | open loop, ss_cold | | 25.5 | | kohm | pump, extracted core |
+| Pump output resistance | open loop, ss_cold | | 25.6 | | kohm | pump, extracted core |
+| Tester's output resistance against the pump bench | 1.80 V, tt, ss and ff | 2.2 | 2.8 | 2.8 | % | pump, `signoff sim` on 49f1adb, extracted core |
 | Most negative output | regulating | -6.001 | | | V | regulation, extracted core |
-| Most negative output | loop opened under load | -4.70 | | | V | pump, extracted core |
+| Most negative output | loop opened under load | -4.71 | | | V | pump, extracted core |
 | Output with vref at 0 V | clocks running | -0.58 | | | V | enable, extracted core |
 | Core output, budgeted pump source | 0 and 100 uA | -6.001 | -5.992 | -5.982 | V | coreloop, extracted core alone |
 | Start-up to within 1% | from ground, 2 nF, 100 uA | 61.2 | 61.2 | 79.2 | us | model bench, model |
 | Most negative output, start-up | from ground, 2 nF, 100 uA | -6.354 | | | V | model bench, model |
 | Model against transistors | regulated output, 100 uA | | 0.02 | 4.37 | mV | model bench, model and extracted core |
+| Output noise density, estimate | 1 kHz, tt, 0 and 100 uA | | 3.49 | | uV/sqrt(Hz) | `make noise`, extracted core |
+| Output noise, estimate | 10 Hz to 10 MHz, tt | 0.93 | | 1.09 | mV rms | `make noise`, extracted core |
 
 Typical is tt; min and max are over the three corners. The start-up and model rows come from `signoff sim`
-runs of the model bench at each corner on the revision that added it, not from a CI run; the specification
+runs of the model bench at each corner on commit 7acb25a, which has the same circuit; the specification
 bounds start-up at ss_cold, where it is 66.3 us. The model's start-up is slower than the extracted core's
 alone and its dip differs (at ff_hot the core alone reaches -6.254 V, the model -5.982 V), because the
-Miller charge clamp's release is not modelled. The output noise has not been estimated yet: ngspice
-has no periodic noise analysis, and the estimate from .noise on the loop at its operating point is not run.
+Miller charge clamp's release is not modelled. The loop and noise rows come from `signoff sim` runs of the
+stability bench on commit 49f1adb, drawn and estimated by `make loop-curves` and `make noise`.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise rows are an
+estimate from .noise of the closed loop at its operating point, with the pump as its fitted Thevenin
+equivalent and that equivalent's resistor noiseless. The pump's own switched-capacitor noise and the clock's
+ripple are not in it. At 1 kHz 69% of the noise power comes from the ota's output devices XM9 and XM10, and
+above the loop's unity-gain frequency the 2 nF sensor takes the noise down.
 
 ## Main curves
 
@@ -99,6 +111,16 @@ has no periodic noise analysis, and the estimate from .noise on the loop at its 
 
 vneg over the two regulation transients at tt (schematic core, CI run of commit cb345af), with the pump's
 ripple of about 0.5 mV on 2 nF.
+
+![loop gain](plots/loop_gain.png)
+
+Loop gain and phase at 0 and 100 uA with 2 nF at the three corners, the pump as its fitted equivalent
+(`make loop-curves`, stability bench runs, extracted core). The dots mark unity gain. The phase passes
+-180 degrees near 1 MHz, where the gain is about 30 dB under unity.
+
+![output noise](plots/output_noise.png)
+
+Output noise density at tt, 0 and 100 uA (`make noise`, .noise estimate as above, extracted core).
 
 ![model start-up](plots/model_startup.png)
 
@@ -110,8 +132,28 @@ model-startup`, model with each corner's parameters).
 A load step from 0 to 100 uA and back (`make model-load-step`, model): vneg moves by 52 to 63 mV and comes
 back within 1 mV in 38 to 88 us.
 
-The pump load line at the three corners, the loop gain and phase and the disable transient are not drawn
-yet.
+![pump load line](plots/pump_load_line.png)
+
+The pump and clock driver alone on 20 pF under four held loads at each corner, with each corner's
+least-squares Thevenin line and the -6.0 V line (`make pump-load-line`, schematic, code of commit 0c3daf0).
+Hollow points still moved by more than 10 mV between the last two 0.4 us reads of their step.
+
+| Corner | Open circuit (V) | Points (uA: V) | Line fit |
+|---|---|---|---|
+| tt | -9.390 | 180: -7.545, 360: -5.697, 540: -3.604 | 9.44 V behind 10.67 kohm |
+| ss_cold | -7.730 | 133: -6.693, 267: -5.296, 400: -2.941 | 8.03 V behind 11.82 kohm |
+| ff_hot | -10.358 | 247: -8.092, 493: -5.863, 740: -3.381 | 10.40 V behind 9.39 kohm |
+
+Below about -4 V the stages start to collapse, and at ss_cold the slope grows from 7.8 to 17.7 kohm
+across the points. With no load the pump alone runs far past -6.5 V, which the regulated circuit never
+allows, so the curve is a characterisation only.
+
+![disable transient](plots/disable_tt.png)
+
+The disabled deck at tt (`make disable-curve`, extracted core, run on commit 8c2e092 with the deck's former
+0.1 ns step limit). en falls at 0.3 us, when vneg has relaxed from its start state to -5.67 V. The clamp
+brings vneg within 20 mV of ground 3.53 us after en falls, and it stays there with 100 uA forced in (+4.7 mV)
+and out (-2.8 mV).
 
 ## Wafer test
 
@@ -126,9 +168,20 @@ once the loop opens and a part at the 25 kohm limit less than 380 uA to stay bel
    -0.5 V.
 4. Lower test_open before the load is removed.
 
-The two open-loop readings give the pump's open-circuit voltage N VDD and its output resistance. A part fails
-when the output resistance is over 25 kohm, or when N VDD less 100 uA times the output resistance is under
-6.0 V. `python3 -m maiwell.tester READINGS.csv` applies the procedure to a file of readings (columns
+The line through the two open-loop readings gives the output resistance and an intercept at zero load, which
+the tester reports as N VDD. A part fails when the output resistance is over 25 kohm, or when the intercept
+less 100 uA times the output resistance is under 6.0 V. The readings sit where the pump's current saturates,
+so the intercept lies well above the open-circuit voltage (13.2 V against 9.4 V at tt) and the second flag
+is a coarse one; the output resistance is the screen.
+
+| Point (1.80 V) | Search load (uA) | Output resistance, bench / tester (kohm) | Intercept, bench / tester (V) | Difference (%) |
+|---|---|---|---|---|
+| tt, 27 C | 473 | 19.17 / 18.65 | 13.47 / 13.23 | 2.8 |
+| ss, -20 C | 424 | 25.40 / 24.82 | 14.92 / 14.68 | 2.3 |
+| ff, 85 C | 516 | 11.55 / 11.30 | 10.54 / 10.41 | 2.2 |
+
+These come from `signoff sim` runs of the pump bench at the three 1.80 V points on commit 49f1adb (extracted
+core), which put the bench's own tap_pad readings through the procedure; every part passed. `python3 -m maiwell.tester READINGS.csv` applies the procedure to a file of readings (columns
 load_uA, test_open, tap_pad_V). It refuses to open the loop before a load is forced or before the search
 reached 0.1 V, readings out of order or out of range, and any reading past -6.5 V, which it reports as an
 overstress.
@@ -146,17 +199,16 @@ clock driver are not drawn.
 
 | Row | Limit | Best figure | Worst figure | Run |
 |---|---|---|---|---|
-| pump_rout | 25 kohm | | 25.5 kohm at ss_cold | pump, CI run of bcfa681 |
-| forward bias, regulating | 0.1 V | 0.33 V at ss_cold | 0.56 V at ff_hot | regulation |
-| forward bias, loop opened | 0.1 V | 0.81 V at ff_hot | 0.89 V at ss_cold | pump |
+| pump_rout | 25 kohm | | 25.6 kohm at ss_cold | pump |
+| forward bias, regulating | 0.1 V | 0.33 V at ss_cold | 0.55 V at ff_hot | regulation |
+| forward bias, loop opened | 0.1 V | 0.81 V at ff_hot | 0.88 V at tt | pump |
 | forward bias, disabling | 0.1 V | 0.32 V at ss_cold | 0.61 V at ff_hot | disabled |
 | forward bias, enabling | 0.1 V | 0.96 V at ff_hot | 0.99 V at ss_cold | enable |
-| stress, regulating | 1.0 of rating | 0.92 at ss_cold | 1.16 at ff_hot | regulation |
-| stress, loop opened | 1.0 of rating | 0.93 at ss_cold | 1.16 at ff_hot | pump |
-| stress, disabling | 1.0 of rating | 0.92 at ss_cold | 1.16 at ff_hot | disabled |
+| stress, regulating | 1.0 of rating | 0.91 at ss_cold | 1.16 at ff_hot | regulation |
+| stress, loop opened | 1.0 of rating | 0.92 at ss_cold | 1.16 at ff_hot | pump |
+| stress, disabling | 1.0 of rating | 0.91 at ss_cold | 1.16 at ff_hot | disabled |
 | stress, enabling | 1.0 of rating | 0.87 at ss_cold | 1.07 at ff_hot | enable |
 
-The forward bias comes from the falling nodes of stage 6 dipping under the stiff output, and the stress from
-the boost phases, which the pump's boost capacitors pull under vss. The tester's recovered output resistance
-has not run in CI at the three 1.80 V points; at tt the waveforms of one pump run, put through the
-procedure, gave 2.8% against the bench's own fit.
+The figures come from the CI run of commit 92c9e8a, on the extracted core; the harness's CI run of commit
+49f1adb printed the same. The forward bias comes from the falling nodes of stage 6 dipping under the stiff
+output, and the stress from the boost phases, which the pump's boost capacitors pull under vss.
