@@ -251,9 +251,10 @@ the faults group passed with both planted circuit faults.
 
 ## Simulation cost
 
-The whole circuit misses its CPU budget with the core extracted. The harness's CI run of commit 49f1adb took
-57.7 minutes, against CI's aim of 30 minutes and about 180 CPU-minutes (so that a 2-core machine stays
-inside CI's 120 minutes). The clean-clone run of commit bcfa681 on this machine's 8 cores took 49.0 minutes
+The whole circuit misses its CPU budget with the core extracted. The clean-clone run of `.ci/run` on commit
+f354864 ended SIGNOFF OPEN in 63.6 minutes and 395 CPU-minutes on this machine's 8 cores (spec group 3150 s,
+faults 630 s), and the harness's CI run of commit 49f1adb took 57.7 minutes, against CI's aim of 30 minutes
+and about 180 CPU-minutes (so that a 2-core machine stays inside CI's 120 minutes). The clean-clone run of commit bcfa681 on this machine's 8 cores took 49.0 minutes
 and 290 CPU-minutes of user time, before the pump bench ran at the tester's points and before the model
 bench and the second planted fault.
 
