@@ -12,29 +12,23 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, rawfile, sim
+from . import measure, rawfile, sim, stability
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # the bench's cases in the order it prints them; the tester's tap case is not drawn
 CASES = (("loop0u", "0 uA"), ("loop100u", "100 uA"))
-CURRENTS = ("i(v.xdut.xcore.vprobe)", "i(v.xdut.xcore.vprobe#branch)")
 
 
 def gain(folder, tag):
     """(frequency, loop gain) of one case, as the stability bench takes it from its two probe runs."""
     first, second = rawfile.read(folder / f"{tag}_v.raw"), rawfile.read(folder / f"{tag}_i.raw")
-    current = next((value for name, value in second.items() if name in CURRENTS), None)
-    if current is None or not {"frequency", "xdut.xcore.ctl", "xdut.xcore.ctl_return"} <= first.keys():
-        raise sim.BenchError(f"{folder}: {tag} lacks the probe's vectors")
-    if first["frequency"].shape != current.shape or np.any(first["frequency"] != second["frequency"]):
+    frequency, other = first.get("frequency"), second.get("frequency")
+    if frequency is None or other is None or frequency.shape != other.shape or np.any(frequency != other):
         raise sim.BenchError(f"{folder}: {tag}'s two probe runs differ in frequency")
-    return np.real(first["frequency"]), measure.loop_gain((first["xdut.xcore.ctl"], first["xdut.xcore.ctl_return"]), current)
-
-
-def figures(frequency, loop):
-    """The bench's three figures as it prints them: pm, ugf and dc_loop_gain_db."""
-    margin, crossing = measure.phase_margin(frequency, loop)
-    return {"pm": f"{margin:.4g}", "ugf": f"{crossing:.5g}", "dc_loop_gain_db": f"{20 * np.log10(abs(loop[0])):.4g}"}
+    try:
+        return stability.loop(first, second)
+    except sim.BenchError as error:
+        raise sim.BenchError(f"{folder}: {tag} lacks the probe's vectors: {error}") from None
 
 
 def printed(folder):
@@ -67,7 +61,7 @@ def main(argv=None):
             bench = printed(folder)
             for index, (tag, case) in enumerate(CASES):
                 frequency, loop = gain(folder, tag)
-                own = figures(frequency, loop)
+                own = stability.figures(frequency, loop)
                 if index >= len(bench) or own != bench[index]:
                     raise sim.BenchError(f"{case}: {own} differs from the bench's {bench[index] if index < len(bench) else 'nothing'}")
                 print(f"{corner} {case}: dc_loop_gain_db = {own['dc_loop_gain_db']}, ugf = {own['ugf']} Hz, pm = {own['pm']} deg")

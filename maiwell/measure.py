@@ -44,7 +44,6 @@ def thevenin(first, second):
     return load1 * resistance - level1, resistance
 
 
-
 def line_fit(points):
     """Least-squares straight line through (load A, vneg V) points, the load flowing into vneg: returns
     (open-circuit magnitude V, output resistance ohm)."""
@@ -61,6 +60,7 @@ def line_fit(points):
     if not resistance > 0:
         raise MeasureError(f"the output resistance comes out {resistance:g} ohm")
     return float(-intercept), float(resistance)
+
 
 def loop_gain(voltage_run, current_run):
     """Loop gain by double injection through a probe 'Vprobe b a' with a current source into b.

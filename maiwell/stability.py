@@ -43,6 +43,24 @@ def core_text(setting):
     return found.group(0) + "\n" if found else (sim.ROOT / "spice/core.spice").read_text()
 
 
+def loop(first, second):
+    """(frequency, loop gain) from the waves of the voltage and current injection runs."""
+    current = next((value for name, value in second.items() if name in ("i(v.xdut.xcore.vprobe)", "i(v.xdut.xcore.vprobe#branch)")), None)
+    if current is None:
+        raise sim.BenchError("the probe's current was not saved")
+    if not {"frequency", "xdut.xcore.ctl", "xdut.xcore.ctl_return"} <= first.keys():
+        raise sim.BenchError("the probe's voltages were not saved")
+    if current.shape != first["frequency"].shape:
+        raise sim.BenchError("the probe's two runs differ in length")
+    return np.real(first["frequency"]), measure.loop_gain((first["xdut.xcore.ctl"], first["xdut.xcore.ctl_return"]), current)
+
+
+def figures(frequency, gain):
+    """The printed figures of one case: pm, ugf and dc_loop_gain_db."""
+    margin, crossing = measure.phase_margin(frequency, gain)
+    return {"pm": f"{margin:.4g}", "ugf": f"{crossing:.5g}", "dc_loop_gain_db": f"{20 * np.log10(abs(gain[0])):.4g}"}
+
+
 def stability(setting):
     voc, resistance, _ = sim.pump_fit(setting)
     print(f"vth_fit = {voc:.5g}")
@@ -58,15 +76,9 @@ def stability(setting):
                             "alterparam probe_voltage=0", "alterparam probe_current=1", "reset",
                             "op", "ac dec 40 10 1g", f"write {tag}_i.raw")
         sim.simulate(setting, tag, body, parents=False)
-        first, second = sim.read(setting, f"{tag}_v"), sim.read(setting, f"{tag}_i")
-        current = next((value for name, value in second.items() if name in ("i(v.xdut.xcore.vprobe)", "i(v.xdut.xcore.vprobe#branch)")), None)
-        if current is None:
-            raise sim.BenchError("the probe's current was not saved")
-        gain = measure.loop_gain((first["xdut.xcore.ctl"], first["xdut.xcore.ctl_return"]), current)
-        margin, crossing = measure.phase_margin(np.real(first["frequency"]), gain)
-        print(f"pm = {margin:.4g}")
-        print(f"ugf = {crossing:.5g}")
-        print(f"dc_loop_gain_db = {20 * np.log10(abs(gain[0])):.4g}")
+        printed = figures(*loop(sim.read(setting, f"{tag}_v"), sim.read(setting, f"{tag}_i")))
+        for name, value in printed.items():
+            print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

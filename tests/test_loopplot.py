@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from maiwell import loopplot, rawfile, sim
+from maiwell import loopplot, rawfile, sim, stability
 
 LOG = """fit_cpu_s_per_us = 72.21
 vth_fit = 9.2051
@@ -27,7 +27,7 @@ def test_bench_figures_in_order(tmp_path):
 def test_figures_as_the_bench_prints_them():
     frequency = np.logspace(1, 9, 321)
     # 1000 over a pole at 100 Hz: 995 at the sweep's 10 Hz, unity near 100 kHz
-    own = loopplot.figures(frequency, 1000 / (1 + 1j * frequency / 100))
+    own = stability.figures(frequency, 1000 / (1 + 1j * frequency / 100))
     assert own == {"pm": "90.06", "ugf": "1e+05", "dc_loop_gain_db": "59.96"}
 
 
