@@ -231,3 +231,8 @@ recorded in the README.
      - moderate
      - None: no row of the specification bounds it. It stands in the datasheet for the sensor's designers.
      - make noise (estimate, extracted core, tt).
+   * - 39
+     - Power-up with no load at ff, 1.98 V, -20 C: the pair starves one load, so the ota answers 3 us late and vneg reaches -6.58 V.
+     - moderate
+     - A 0.25 uA bleed into each load (doc/notes/core-powerup-overshoot.md).
+     - floor_powerup, own row.

@@ -27,6 +27,8 @@ BAR_Y = {net: 40400 + 700 * i for i, net in enumerate(
 # bias and clamp rows, tracks below the capacitor
 BETA_TOP = 43040
 ALPHA_TOP = 50270
+GAMMA_Y = 54000
+BLEED_BARS = {"left": 56500, "right": 58000}
 TRACK = {"pull": 57950, "first": 58650, "sense": 59350, "zero": 60450}
 CORRIDOR = {"first": 71000, "zero": 71850, "sense": 72550, "bias_n": 73250}
 CAPACITOR = (75200, 62750)
@@ -303,6 +305,8 @@ def draw(layout, labels=False):
     tail = box(cell, "m2", 72900, beta["XM17"]["d"].bottom, beta["XM4"]["d"].right, beta["XM17"]["d"].top)
     box(cell, "m2", 72900, tail.bottom, 73300, BAR_Y["tail"] + 400)
     bars.cover("tail", 72900, 73300)
+    for net, west in BLEED_BARS.items():
+        bars.cover(net, west, west + SPINE)
     bars.draw()
 
     # nfet row above, tops aligned, substrate tap on two sides
@@ -332,6 +336,36 @@ def draw(layout, labels=False):
     land(cell, x, span(alpha["XM2"]["d"]))
     land(cell, x, span(bias_p))
     drop(cell, x, bias_p.bottom, alpha["XM2"]["d"].top)
+
+    # bleeds in a pfet row of their own above the nfets, drains over m4 to the pair's bars
+    gamma = {name: place(cell, x, GAMMA_Y, "p", 1, 8) for name, x in (("XM21", 82000), ("XM22", 92000))}
+    box(cell, "nwell", 80320, 53040, 101980, 56330)
+    vdd_gamma = box(cell, "m2", 80500, gamma["XM21"]["s"].bottom, 101800, gamma["XM21"]["s"].top)
+    for x0 in (80500, 101300):
+        well_tap = tap(cell, db.Box(x0, vdd_gamma.bottom, x0 + 500, 56150), "n")
+        vias(cell, db.Box(well_tap.left, vdd_gamma.bottom, well_tap.right, vdd_gamma.top), "m1", "m2")
+    for line in (vdd_beta, vdd_gamma):
+        land(cell, 80600, span(line))
+    drop(cell, 80600, vdd_beta.bottom, vdd_gamma.top)
+    x = alpha["XM2"]["d"].left
+    bias_gamma = box(cell, "m2", x, GAMMA_Y + 1130, gamma["XM22"]["x"] - 130, GAMMA_Y + 1530)
+    for m in gamma.values():
+        gate_via(cell, m)
+    land(cell, x, span(bias_gamma))
+    drop(cell, x, alpha["XM2"]["d"].top, bias_gamma.top)
+
+    # right passes under left, so the two routes never cross
+    for name, net, east, level in (("XM21", "left", 84000, 45000), ("XM22", "right", 94000, 44000)):
+        west = BLEED_BARS[net]
+        drain = extend(cell, gamma[name]["d"], east)
+        bar = bars.level(net)
+        # a lone stack's m3 would fall under the minimum area, so each m3 pad runs on upwards
+        for x0, y0 in ((east, drain.bottom), (west, bar[0])):
+            vias(cell, db.Box(x0, y0, x0 + SPINE, y0 + 400), "m2", "m4")
+            box(cell, "m3", x0, y0, x0 + SPINE, y0 + 700)
+        box(cell, "m4", west, bar[0], west + SPINE, level + 400)
+        box(cell, "m4", west, level, east + SPINE, level + 400)
+        box(cell, "m4", east, level, east + SPINE, drain.top)
 
     # clamp and sense, 5 V pfets in their own well
     well = db.Box(116500, 45840, 131030, 57000)

@@ -17,6 +17,12 @@ XM6 right inn source_right tail sky130_fd_pr__pfet_01v8 w=40 l=4 nf=4 ad=11.6 as
 XR4 tail source_left vss sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm, about 1/gm of the pair
 XR5 tail source_right vss sky130_fd_pr__res_high_po w=0.35 l=43 $ matches XR4
 
+* bleeds into both loads
+* while the tap is far from ground the pair steers its whole tail to one side, so each load keeps a quarter
+* microampere and its mirror stays on, ready for the tap crossing ground
+XM21 left bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA, an eighth of the tail
+XM22 right bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XM21
+
 * loads with fivefold current division
 * the output side runs at a fifth of the pair current, so the stage transconductance is gm1/5 and the Miller capacitor stays on chip
 XM7 left left vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ four units, strong inversion for matching
