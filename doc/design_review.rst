@@ -74,7 +74,7 @@ cases R1 to R3. The revision's own findings and figures follow in the second tab
      - vref late or absent: the shunt at its budgeted 800 uA can't sink the ff_hot pump, vneg settles near -5.3 V and the tap near -0.76 V, forward-biasing the tapsw junction.
      - serious
      - The shunt at its driver limit sinks the whole ff_hot pump current with vneg above -0.7 V.
-     - Own row vref_absent (vneg above -0.7 V), the enable bench's second run: -0.47 V at tt and -0.49 V at ss_cold (sim, commit 73915ab). The ota first slewed too slowly from its windup clamp and vneg reached -0.78 V at tt (core-vref-absent-slew).
+     - Own row vref_absent (vneg above -0.7 V), the enable bench's second run: -0.47 V at tt and -0.49 V at ss_cold (sim, commit 73915ab). The ota first slewed too slowly from its windup clamp and vneg reached -0.78 V at tt (core-vref-absent-slew). The row reads 2.5 to 3 us into the run (en rises at 20 ns), which ends before the lowest point: later vneg falls past -0.7 V, with and without load, before it settles near ground.
    * - R2
      - Safe tester loads depend on the pump resistance under test: a fixed load pair sends a fast part to -7.1 V.
      - moderate
