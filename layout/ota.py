@@ -347,7 +347,6 @@ def draw(layout, labels=False):
     for line in (vdd_beta, vdd_gamma):
         land(cell, 80600, span(line))
     drop(cell, 80600, vdd_beta.bottom, vdd_gamma.top)
-    x = alpha["XM2"]["d"].left
     bias_gamma = box(cell, "m2", x, GAMMA_Y + 1130, gamma["XM22"]["x"] - 130, GAMMA_Y + 1530)
     for m in gamma.values():
         gate_via(cell, m)
