@@ -31,13 +31,7 @@ def powered(setting, voc, resistance):
     text, ties = re.subn(r"(?im)^ven\s+en_source\s+0\s+\{vdd\}\s*$", "ren_tie en_source vdd 1e-3", text)
     if ties != 1:
         raise sim.BenchError("the fixture has no single enable source to tie to vdd")
-    equivalent, thevenins = re.subn(r"(?m)^vthevenin open vss \S+$", f"bthevenin open vss v = {-voc:.6g} * v(vdd, vss) / {setting.vdd:.6g}",
-                                  sim.equivalent(voc, resistance))
-    if thevenins != 1:
-        raise sim.BenchError("the pump equivalent has no single Thevenin source")
-    maiwell = sim.with_equivalent((sim.ROOT / "spice/maiwell.spice").read_text()).replace(
-        ".subckt maiwell ", ".subckt maiwell_equivalent ")
-    return equivalent + maiwell + text
+    return sim.equivalent(voc, resistance, supply=setting.vdd) + sim.equivalent_top() + text
 
 
 def figures(time, vneg, ctl):
@@ -56,7 +50,7 @@ def powerup(setting):
     print(f"vth_fit = {voc:.5g}")
     print(f"rout_fit = {resistance / 1e3:.5g}")
     body = powered(setting, voc, resistance)
-    body += ".save v(vneg) v(tap) v(xdut.xcore.ctl)\n"
+    body += ".save v(vneg) v(xdut.xcore.ctl)\n"
     body += sim.control(f"tran 10n {RUN:g}", "rusage trantime", "write powerup.raw")
     sim.simulate(setting, "powerup", body, parents=True)
     print(f"cpu_s_per_us = {sim.cost(setting, 'powerup', RUN):.4g}")

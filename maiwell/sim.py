@@ -180,10 +180,14 @@ def pump_fit(setting, tag="fit"):
     return voc_fit, resistance_fit, end
 
 
-def equivalent(voc, resistance):
+def equivalent(voc, resistance, supply=None):
+    """The pump's Thevenin equivalent and an idle clock driver; given the supply it was fitted at, the source
+    follows vdd in proportion."""
+    source = f"vthevenin open vss {-voc:.6g}" if supply is None else \
+        f"bthevenin open vss v = {-voc:.6g} * v(vdd, vss) / {supply:.6g}"
     return f"""
 .subckt pump_equivalent vdd vss en pa pb qa qb vneg
-vthevenin open vss {-voc:.6g}
+{source}
 rthevenin open vneg {resistance:.6g}
 .ends
 .subckt clkdrv_idle vdd vss ck1 ck2 en pa pb qa qb
@@ -206,10 +210,14 @@ def with_equivalent(deck_text):
     return text
 
 
+def equivalent_top():
+    """spice/maiwell.spice as the cell maiwell_equivalent, its pump and clock driver replaced (with_equivalent)."""
+    return with_equivalent((ROOT / "spice/maiwell.spice").read_text()).replace(".subckt maiwell ", ".subckt maiwell_equivalent ")
+
+
 def operating_point(setting, voc, resistance, load, tag, **options):
     """Node voltages of the whole circuit with the pump as its equivalent."""
-    maiwell = with_equivalent((ROOT / "spice/maiwell.spice").read_text()).replace(".subckt maiwell ", ".subckt maiwell_equivalent ")
-    body = equivalent(voc, resistance) + maiwell + sources(load, cell="maiwell_equivalent", **options)
+    body = equivalent(voc, resistance) + equivalent_top() + sources(load, cell="maiwell_equivalent", **options)
     body += control("op", f"write {tag}.raw")
     simulate(setting, tag, body)
     point = read(setting, tag)
